@@ -1,0 +1,38 @@
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+GENERATED := spice/gc_column.spice spice/hilgem_core.spice
+
+include synth/synth.mk
+
+.PHONY: all build generated check-generated sim test unit signoff clean
+
+all: build
+
+build: check-generated synth cosim
+
+# committed netlists typed out by the generator must match it
+check-generated:
+	mkdir -p build/generated
+	python3 scripts/gen_netlists.py build/generated
+	for file in $(notdir $(GENERATED)); do diff -u spice/$$file build/generated/$$file; done
+
+generated:
+	python3 scripts/gen_netlists.py spice
+
+# checkerboard and inverse on the whole macro, typical corner
+sim: build
+	signoff sim signoff/hilgem.toml function --corner tt
+
+unit:
+	python3 -m pytest tests -q
+
+signoff: build
+	for config in $(SIGNOFF_CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+	cat signoff/pending
+
+clean:
+	rm -rf build

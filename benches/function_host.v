@@ -1,0 +1,102 @@
+`timescale 1ns/1ps
+
+module function_host (
+    input             clk,
+    input             ready,
+    input      [15:0] q,
+    output reg        rst_n,
+    output reg        ce,
+    output reg        we,
+    output reg [3:0]  a,
+    output reg [15:0] d,
+    output reg        sleep,
+    output reg [9:0]  bits_correct
+);
+
+    reg        check;
+    reg [15:0] presented;
+    reg [15:0] expected;
+    reg        inverse;
+    integer    pass;
+    integer    r;
+
+    function [15:0] pattern(input [3:0] address, input inverted);
+        pattern = (address[0] ^ inverted) ? 16'hAAAA : 16'h5555;
+    endfunction
+
+    function [4:0] ones(input [15:0] value);
+        integer i;
+        begin
+            ones = 0;
+            for (i = 0; i < 16; i = i + 1)
+                ones = ones + value[i];
+        end
+    endfunction
+
+    // present at the falling edge, again until READY is high at the rising edge
+    task access(input write, input [3:0] address, input [15:0] data);
+        begin
+            @(negedge clk);
+            ce = 1'b1;
+            we = write;
+            a  = address;
+            d  = data;
+            presented = pattern(address, inverse);
+            @(posedge clk);
+            while (!ready)
+                @(posedge clk);
+        end
+    endtask
+
+    // idle until an awake refresh has taken an edge
+    task wait_refresh;
+        begin
+            @(negedge clk);
+            ce = 1'b0;
+            @(posedge clk);
+            while (ready)
+                @(posedge clk);
+        end
+    endtask
+
+    // q of a read taken at one edge is counted at the next
+    always @(posedge clk) begin
+        if (check)
+            bits_correct <= bits_correct + ones(~(q ^ expected));
+        check    <= rst_n && ce && !we && ready;
+        expected <= presented;
+    end
+
+    initial begin
+        ce           = 1'b0;
+        we           = 1'b0;
+        a            = 4'd0;
+        d            = 16'd0;
+        sleep        = 1'b0;
+        bits_correct = 10'd0;
+        check        = 1'b0;
+        presented    = 16'd0;
+        expected     = 16'd0;
+        inverse      = 1'b0;
+
+        // the #0 lets every flop reach its event control first, or the reset edge at time zero
+        // can be missed
+        #0 rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        rst_n = 1'b1;
+
+        for (pass = 0; pass < 2; pass = pass + 1) begin
+            inverse = pass;
+            for (r = 0; r < 16; r = r + 1)
+                access(1'b1, r, pattern(r, inverse));
+            wait_refresh;
+            for (r = 0; r < 16; r = r + 1)
+                access(1'b0, r, 16'd0);
+        end
+
+        @(negedge clk);
+        ce = 1'b0;
+    end
+
+endmodule

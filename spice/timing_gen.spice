@@ -1,0 +1,116 @@
+* timing_gen
+.subckt timing_gen GO RD WR PRE RWL_EN SAE WWL_EN WEN DONE VDD VWW VSS
+
+* read start
+XNRD RDGO_N GO RD VDD VSS sg13g2_nand2_1
+
+* replica bitline, one always-on read device on a copy of the rbl load
+XRWLD VDD RWL_EN RRWL VDD VSS rwl_driver
+XMREP RRBL VSS RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+* dummies have their gates at vdd, so they add drain load and never clamp rrbl
+XMD1 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD2 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD3 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD4 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD5 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD6 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD7 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD8 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD9 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD10 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD11 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD12 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD13 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD14 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XMD15 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XWRRBL RRBL VSS cparasitic c=11f
+XMRPRE RRBL PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* sense enable latch, set by the replica, cleared when go falls
+XIHIT HIT_N RRBL VDD VSS sg13g2_inv_1
+XIHB HIT HIT_N VDD VSS sg13g2_inv_1
+XNSET SET_N HIT GO VDD VSS sg13g2_nand2_1
+XNSAE SAEQ SET_N SAEQ_N VDD VSS sg13g2_nand2_1
+XNSAB SAEQ_N SAEQ GO VDD VSS sg13g2_nand2_1
+XBSAE SAE SAEQ VDD VSS sg13g2_buf_4
+
+* read word line and predischarge; rwl_en falls with sae, predischarge returns a delay later
+XARWL RWLEN_I GO RD SAEQ_N VDD VSS sg13g2_and3_1
+XBRWL RWL_EN RWLEN_I VDD VSS sg13g2_buf_4
+XDSA1 SAED1 SAEQ VDD VSS sg13g2_dlygate4sd3_1
+XASA1 SAED SAEQ SAED1 VDD VSS sg13g2_and2_1
+XISAD SAED_N SAED VDD VSS sg13g2_inv_1
+XNPRE PRE_I GO RD SAED_N VDD VSS sg13g2_nand3_1
+XBPRE PRE PRE_I VDD VSS sg13g2_buf_4
+
+* write start: at once for a write; for a refresh after the sensed data has reached the write drivers
+XDSA2 SAEDD1 SAED VDD VSS sg13g2_dlygate4sd3_1
+XASA2 SAEDD2 SAED SAEDD1 VDD VSS sg13g2_and2_1
+XDSA3 SAEDD3 SAEDD2 VDD VSS sg13g2_dlygate4sd3_1
+XASA3 SAEDD4 SAED SAEDD3 VDD VSS sg13g2_and2_1
+XDSA4 SAEDD5 SAEDD4 VDD VSS sg13g2_dlygate4sd3_1
+XASA4 SAEDD SAED SAEDD5 VDD VSS sg13g2_and2_1
+XISDD SAEDD_N SAEDD VDD VSS sg13g2_inv_1
+XNWT RDWAIT_N RD SAEDD_N VDD VSS sg13g2_nand2_1
+XAWS WRS GO WR RDWAIT_N VDD VSS sg13g2_and3_1
+
+* word line enable one stage after the write bitlines are driven
+XDW0 WD0 WRS VDD VSS sg13g2_dlygate4sd3_1
+XAW0 WS0 WRS WD0 VDD VSS sg13g2_and2_1
+
+* write pulse ends a fixed delay after the replica word line has risen, so a slow level shifter
+* lengthens it; the latch holds that through the fall, and every stage clears at once with the start
+XIWH WHIGH WLOW_B VDD VSS sg13g2_inv_1
+XNWS SEEN_S WHIGH WRS VDD VSS sg13g2_nand2_1
+XNSN SEEN SEEN_S SEEN_N VDD VSS sg13g2_nand2_1
+XNSB SEEN_N SEEN WRS VDD VSS sg13g2_nand2_1
+XDW1 WD1 SEEN VDD VSS sg13g2_dlygate4sd3_1
+XAW1 WS1 WRS WD1 VDD VSS sg13g2_and2_1
+XDW2 WD2 WS1 VDD VSS sg13g2_dlygate4sd3_1
+XAW2 WS2 WRS WD2 VDD VSS sg13g2_and2_1
+XDW3 WD3 WS2 VDD VSS sg13g2_dlygate4sd3_1
+XAW3 WS3 WRS WD3 VDD VSS sg13g2_and2_1
+XDW4 WD4 WS3 VDD VSS sg13g2_dlygate4sd3_1
+XAW4 WS4 WRS WD4 VDD VSS sg13g2_and2_1
+XIPD PULSE_N WS4 VDD VSS sg13g2_inv_1
+XAWWL WWLEN_I WS0 PULSE_N VDD VSS sg13g2_and2_1
+XBWWL WWL_EN WWLEN_I VDD VSS sg13g2_buf_4
+
+* replica word line, a 17th driver with a row of write-device gates
+XWWLD VDD WWL_EN RWWL VDD VWW VSS wwl_driver
+XMG0 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG1 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG2 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG3 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG4 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG5 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG6 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG7 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG8 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG9 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG10 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG11 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG12 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG13 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG14 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG15 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XWRWWL RWWL VSS cparasitic c=6f
+
+* replica word line low: thick-oxide inverter, strong pull-down so it trips below the write device threshold
+XMLN WLOW RWWL VSS VSS sg13_hv_nmos w=2.0u l=0.6u ng=1
+XMLP WLOW RWWL VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
+XBLOW WLOW_B WLOW VDD VSS sg13g2_buf_1
+
+* wen holds the write bitlines until the replica word line is below threshold
+XNWE WENH_N WS4 WLOW_B VDD VSS sg13g2_nand2_1
+XAWE WEN_I WRS WENH_N VDD VSS sg13g2_and2_1
+XBWE WEN WEN_I VDD VSS sg13g2_buf_4
+
+* done: read-only after the data has settled, write once wen has fallen
+XNRO RDONLY WR SAEDD VDD VSS sg13g2_nor2b_1
+XDWE WDONE_D WENH_N VDD VSS sg13g2_inv_1
+XAWD WDONE WDONE_D WRS VDD VSS sg13g2_and2_1
+XORD DONE_I RDONLY WDONE VDD VSS sg13g2_or2_1
+XADN DONE_G DONE_I GO VDD VSS sg13g2_and2_1
+XBDN DONE DONE_G VDD VSS sg13g2_buf_2
+.ends timing_gen
