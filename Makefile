@@ -1,5 +1,5 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
-GENERATED := spice/gc_column.spice spice/hilgem_core.spice
+GENERATED := spice/gc_column.spice spice/hilgem_core.spice spice/hilgem.spice benches/checkerboard_ic.spice
 
 include synth/synth.mk
 
@@ -13,10 +13,10 @@ build: check-generated synth cosim
 check-generated:
 	mkdir -p build/generated
 	python3 scripts/gen_netlists.py build/generated
-	for file in $(notdir $(GENERATED)); do diff -u spice/$$file build/generated/$$file; done
+	for file in $(GENERATED); do diff -u $$file build/generated/$$(basename $$file); done
 
 generated:
-	python3 scripts/gen_netlists.py spice
+	python3 scripts/gen_netlists.py spice benches
 
 # checkerboard and inverse on the whole macro, typical corner
 sim: build

@@ -63,8 +63,8 @@ xbl15 rbl15 0 cparasitic c=30f
 .control
 let slot = 60n
 
-* write row 0 with a 0 and row 1 with a 1, then read 1, 0, 1 so that q changes at each read
-let slots = 5
+* write row 0 with a 0 and row 1 with a 1, read 1, 0, 1 so that q changes at each read, then refresh row 1
+let slots = 6
 let slot_time = vector(slots)*slot + 100n
 let slot_sel0 = vector(slots)*0
 let slot_sel1 = vector(slots)*0
@@ -83,6 +83,10 @@ let slot_sel0[3] = supply
 let slot_rd[3] = supply
 let slot_sel1[4] = supply
 let slot_rd[4] = supply
+let slot_sel1[5] = supply
+let slot_rd[5] = supply
+let slot_wr[5] = supply
+let slot_d[5] = supply
 * every level starts at 0 and changes at the start of a slot with 100 ps edges; start rises 25 ns in
 foreach signal sel0 sel1 rd wr d step
   let levels = slot_$signal
@@ -139,5 +143,28 @@ echo "t_access_ns = $&t_access_ns"
 meas tran rwl0_at_sense find v(rwl0) when v(xrig.sae)=half rise=1 from=read0
 let droop_mv = (supply - rwl0_at_sense)*1000
 echo "droop_mv = $&droop_mv"
+
+* replica: read word line enable to the replica crossing and to sense enable
+meas tran enable_rise when v(xrig.rwl_en)=half rise=1 from=read0
+meas tran replica_cross when v(xrig.xtg.rrbl)=half rise=1 from=read0
+meas tran sense_rise when v(xrig.sae)=half rise=1 from=read0
+let replica_ns = (replica_cross - enable_rise)*1e9
+let sae_delay_ns = (sense_rise - enable_rise)*1e9
+echo "replica_ns = $&replica_ns"
+echo "sae_delay_ns = $&sae_delay_ns"
+
+* write bitline release after the word line of a written 1 is below 0.5 V
+let write1 = slot_time[1]
+meas tran word_low when v(xrig.wwl1)=0.5 fall=1 from=write1
+meas tran bitline_release when v(xrig.xcol.wbl)=0.9*supply fall=1 from=write1
+let write_release_ns = (bitline_release - word_low)*1e9
+echo "write_release_ns = $&write_release_ns"
+
+* refresh cycle, go to done
+let refresh = slot_time[5]
+meas tran go_rise when v(xrig.go)=half rise=1 from=refresh
+meas tran done_rise when v(done)=half rise=1 from=refresh
+let cycle_ns = (done_rise - go_rise)*1e9
+echo "cycle_ns = $&cycle_ns"
 .endc
 .end

@@ -32,8 +32,8 @@ xlr0 rwl0 0 cparasitic c=20f
 let slot = 60n
 
 * row 1 holds a 1 and row 0 a 0; the 1 is read at each probe with vref stepped toward its failure
-compose probes values 40u 400u 2m 6m 20m 60m
-compose offsets values 0 0.06 0.08 0.1 0.14
+compose probes values 40u 1m 4m 10m 20m 40m 80m
+compose offsets values 0 0.06 0.08 0.1 0.14 -0.1
 let steps = length(offsets)
 let slots = 2 + length(probes)*steps
 let slot_time = vector(slots)
@@ -119,13 +119,13 @@ while index < slots
   let index = index + 1
 end
 
-* stored 1 level after the write and at the last probe
-let last = slot_time[slots - 1]
+* stored 1 level after the write and 10 ms later
+let later = written + 10m
 meas tran sn_written find v(xrig.xcol.xc1.sn) at=written
-meas tran sn_last find v(xrig.xcol.xc1.sn) at=last
+meas tran sn_later find v(xrig.xcol.xc1.sn) at=later
 let sn_written_mv = sn_written*1000
-let sn_last_mv = sn_last*1000
+let sn_10ms_mv = sn_later*1000
 echo "sn_written_mv = $&sn_written_mv"
-echo "sn_last_mv = $&sn_last_mv"
+echo "sn_10ms_mv = $&sn_10ms_mv"
 .endc
 .end

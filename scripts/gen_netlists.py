@@ -48,10 +48,36 @@ def core():
     return lines
 
 
-def main(folder):
-    for name, lines in (("gc_column", column()), ("hilgem_core", core())):
-        (pathlib.Path(folder) / f"{name}.spice").write_text("\n".join(lines) + "\n")
+def top():
+    pins = f"CLK RST_N CE WE {bus('A', range(4))} {bus('D', COLUMNS)} REFCLK SLEEP {bus('Q', COLUMNS)} READY VREF VDD VWW VSS"
+    logic = f"{bus('LROW', ROWS)} LGO LRD LWR {bus('LDC', COLUMNS)}"
+    lines = [HEAD, f".subckt hilgem {pins}", "",
+             "* control logic, the synthesised netlist of rtl/hilgem_ctrl.sv",
+             f"XCTRL CLK RST_N CE WE {bus('A', range(4))} {bus('D', COLUMNS)} REFCLK SLEEP {bus('QC', COLUMNS)} DONE READY "
+             f"{bus('Q', COLUMNS)} {logic} VDD VSS hilgem_ctrl", "", "* drivers into the core"]
+    lines += [f"XBROW{row} ROW{row} LROW{row} VDD VSS sg13g2_buf_2" for row in ROWS]
+    lines += [f"XB{net} {net} L{net} VDD VSS sg13g2_buf_2" for net in ("GO", "RD", "WR")]
+    lines += [f"XBDC{index} DC{index} LDC{index} VDD VSS sg13g2_buf_1" for index in COLUMNS]
+    lines += ["", f"XCORE {bus('ROW', ROWS)} GO RD WR {bus('DC', COLUMNS)} {bus('QC', COLUMNS)} DONE VREF VDD VWW VSS hilgem_core",
+              ".ends hilgem"]
+    return lines
+
+
+def checkerboard():
+    lines = [HEAD.replace("; edit", ", initial checkerboard for the power bench; edit")]
+    for index in COLUMNS:
+        for row in ROWS:
+            level = "{vdd-0.15}" if (row + index) % 2 else "0"
+            lines.append(f".ic v(xmacro.xcore.xcol{index}.xc{row}.sn)={level}")
+    return lines
+
+
+def main(circuits, benches):
+    for name, lines in (("gc_column", column()), ("hilgem_core", core()), ("hilgem", top())):
+        (pathlib.Path(circuits) / f"{name}.spice").write_text("\n".join(lines) + "\n")
+    (pathlib.Path(benches) / "checkerboard_ic.spice").write_text("\n".join(checkerboard()) + "\n")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "spice")
+    folders = sys.argv[1:] or ["spice", "benches"]
+    main(folders[0], folders[-1])
