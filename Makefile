@@ -32,6 +32,7 @@ signoff: build
 	done
 
 test: unit signoff
+	python3 scripts/bench_times.py build/signoff/hilgem/spec
 	cat signoff/pending
 
 clean:
