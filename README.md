@@ -67,7 +67,50 @@ falls.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists (no layout is drawn yet), in the sign-off run that CI
+makes, `signoff run signoff/hilgem.toml`, with fixed mismatch seeds. None comes from the model,
+which is not built yet. The verdict of that run is SIGNOFF OPEN: every miss is on signoff/pending.
+
+| Row | Limit | Result | Corners | Status |
+|---|---|---|---|---|
+| Checkerboard and inverse, typical | 512 bits | 512 | tt | met |
+| Checkerboard and inverse, every corner | 512 bits | 512 at tt, sf, fast; no value at slow and fs | all five | open: ngspice stops with 'timestep too small' |
+| Read access, RWL rise to valid Q | at most 8 ns | 4.64 ns | slow | met on the schematic; the extracted column is not built |
+| Retention, worst of 30 samples | at least 50 us | 11.5 ms or more in 18 samples; 12 samples stopped | fast | open: ngspice convergence |
+| Read margin 40 us after a write, worst of 30 | at least 80 mV | at least 170 mV in 108 samples; 42 stopped | all five | open: ngspice convergence |
+| Retention plus refresh power | at most 4 uW | 3.74 uW (9.1 pJ a row, 0.11 uW idle) | tt | met |
+| Model against transistor retention | within 20 % | not built | tt, fast | open |
+| Retention, typical at 85 C (stretch) | at least 1 ms | run stopped | tt | stretch, gates nothing |
+| Logic testbench failures, checks, unknown outputs | 0, at least 1000, 0 | 0, 32337, 0 | Icarus | met |
+| OpenROAD flow of the logic | no violation, no negative slack | not built | | open |
+
+The project's own rows:
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Held-1 leakage of the cell | at most 10 pA | 434 fA at fast, 0.022 fA at slow | met |
+| WBL release after WWL below 0.5 V | above 0 ns | 0.83 to 2.5 ns | met at four corners, fs stopped |
+| RWL_EN to SAE through the replica | at most 5 ns | 1.1 to 3.8 ns | met at four corners, fs stopped |
+| Refresh cycle, GO to DONE | at most 18 ns | 8.5 to 16.6 ns | met at four corners, fs stopped |
+| RWL droop with 16 read currents | at most 100 mV | 7.8 to 19.6 mV | met at four corners, fs stopped |
+
+The margin figures are lower bounds: no VREF step tried, up to 200 mV, made the read fail in most
+samples. The misses are not design misses but runs that ngspice aborted; doc/notes holds what was
+tried. The sense amplifier, write driver and RWL driver testbenches (benches/*_tb.sp) are run by
+hand; their figures are in doc/notes.
+
+The sign-off run took 52 minutes on 8 cores (350 minutes of CPU time). Per bench, from
+scripts/bench_times.py on that run:
+
+| Bench | Runs | Longest run (s) | Total (s) |
+|---|---|---|---|
+| function | 5 | 2251 | 9468 |
+| margin | 150 | 129 | 9739 |
+| retention | 31 | 240 | 4258 |
+| power | 1 | 166 | 166 |
+| access | 5 | 57 | 172 |
+| cell | 5 | 0 | 1 |
+| logic | 1 | 1 | 1 |
 
 ## Files
 
