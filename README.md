@@ -95,8 +95,8 @@ The project's own rows:
 | RWL droop with 16 read currents | at most 100 mV | 7.8 to 19.6 mV | met at four corners, fs stopped |
 
 The margin figures are lower bounds: no VREF step tried, up to 200 mV, made the read fail in most
-samples. The misses are not design misses but runs that ngspice aborted; doc/notes holds what was
-tried. The sense amplifier, write driver and RWL driver testbenches (benches/*_tb.sp) are run by
+samples. No figure that was measured lies outside its limit; every miss is a run that ngspice
+aborted, and doc/notes holds what was tried. The sense amplifier, write driver and RWL driver testbenches (benches/*_tb.sp) are run by
 hand; their figures are in doc/notes.
 
 The sign-off run took 52 minutes on 8 cores (350 minutes of CPU time). Per bench, from
