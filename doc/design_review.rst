@@ -22,7 +22,7 @@ signoff/pending.
      - Thick-oxide read device (sg13_hv_pmos, no gate current in the kit's model). The cell bench
        gives 0.43 pA from a held 1 at the fast corner, all of it the write device's channel, so the
        write device is 0.3 by 1.0 um rather than 2.0 um and the MIM stays 2.6 by 2.6 um
-       (doc/cell_sizing.rst).
+       (Cell sizing).
      - cell bench at every corner (row cell_leakage); rows retention_fast and margin_40us
    * - R2
      - Any corner, refresh of a checkerboard row: a NAND SR latch behind a PMOS-input StrongARM
@@ -53,7 +53,7 @@ signoff/pending.
      - Reading a stored 1: kickback of the sense amplifier moves a floating RBL and a shared VREF.
      - breaks margin
      - VREF at 0.3 V with 3 pF of MIM (a share in every column); input pair with its sources on VDD
-       and the clock switches in the drain legs (doc/notes/sense-amp-kickback.md).
+       and the clock switches in the drain legs (note on sense amplifier kickback).
      - margin bench with RBL floating and trip point from stepped VREF; VREF bench with 16
        amplifiers firing, not built yet (pending)
    * - R7
