@@ -67,8 +67,8 @@ signoff/pending.
      - CI limit
      - Decks leave the step to the sources' breakpoints and the error control, with a coarse
        maximum in holds; retention comes from one hold transient with log-spaced probes.
-     - CI prints each bench's time; the first sign-off run took 52 minutes on 8 cores, the
-       function bench up to 38 minutes a corner (README)
+     - CI prints each bench's time; a clean-clone CI run took 44 minutes on 8 cores, the
+       function bench up to 30 minutes a corner (README)
    * - R9
      - The replica bitline is clamped by its own dummy read devices and SAE never fires.
      - breaks function

@@ -12,7 +12,7 @@ and no added capacitor, in three ways:
 
 | Change | Device | Reason |
 |---|---|---|
-| Thick-oxide write device | MW, sg13_hv_nmos, W 0.3 um, L 1.0 um | 0.43 pA from a held 1 at the fast corner and 85 C, against about 100 pA for a thin-oxide device; no gate current |
+| Thick-oxide write device | MW, sg13_hv_nmos, W 0.3 um, L 1.0 um | the process specification gives it 300 times less off current per um than sg13_lv_nmos; 0.43 pA from a held 1 at the fast corner and 85 C (cell bench), and no gate current |
 | Boosted write word line | WWL swings VSS to VWW (3.0 to 3.6 V) | passes a full VDD level through the thick-oxide device |
 | Thick-oxide PMOS read device | MR, sg13_hv_pmos, W 1.0 um, L 0.5 um | no gate current from SN, and a 0.65 V threshold that lets a 1 droop before MR conducts |
 | MIM storage | CS, cap_cmim 2.6 by 2.6 um, 10.5 fF | holds SN against word-line and read coupling, above the cell |
@@ -99,16 +99,16 @@ samples. No figure that was measured lies outside its limit; every miss is a run
 aborted, and doc/notes holds what was tried. The sense amplifier, write driver and RWL driver testbenches (benches/*_tb.sp) are run by
 hand; their figures are in doc/notes.
 
-The sign-off run took 52 minutes on 8 cores (350 minutes of CPU time). Per bench, from
-scripts/bench_times.py on that run:
+A clean-clone run of `.ci/run` took 44 minutes on 8 cores (330 minutes of CPU time). Per bench,
+from scripts/bench_times.py on that run:
 
 | Bench | Runs | Longest run (s) | Total (s) |
 |---|---|---|---|
-| function | 5 | 2251 | 9468 |
-| margin | 150 | 129 | 9739 |
-| retention | 31 | 240 | 4258 |
-| power | 1 | 166 | 166 |
-| access | 5 | 57 | 172 |
+| function | 5 | 1788 | 7555 |
+| margin | 150 | 98 | 8687 |
+| retention | 31 | 184 | 3384 |
+| power | 1 | 162 | 162 |
+| access | 5 | 41 | 140 |
 | cell | 5 | 0 | 1 |
 | logic | 1 | 1 | 1 |
 

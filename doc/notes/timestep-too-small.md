@@ -20,10 +20,11 @@ runs that had aborted:
 | sparse solver instead of KLU | not gone | one of three mended |
 | default abstol and gmin, with KLU | not gone | two of two mended |
 | abstol and gmin 1e-16 (one retention sample) | passed with KLU, aborted with sparse | |
+| start at full supply, default abstol and gmin, KLU (two margin samples) | one passed, the other's operating point failed | |
 
 ## Fix
 
 None yet; the rows stay on the pending list with the figures of the runs that finished. The next
 steps are the column benches at default abstol and gmin, which the 40 us margin does not need, and
-a start from an operating point at full supply instead of the ramp, with the level shifters and
-latches given .nodeset values, for the retention bench's femtoampere abstol.
+a start from an operating point at full supply with the level shifters and latches given .nodeset
+values, so that it no longer depends on gmin stepping.
