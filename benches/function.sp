@@ -19,6 +19,7 @@ xcore ROW15 ROW14 ROW13 ROW12 ROW11 ROW10 ROW9 ROW8 ROW7 ROW6 ROW5 ROW4 ROW3 ROW
 .include logic_cosim.spice
 .include ../spice/hilgem_core.spice
 .include ../spice/gc_column.spice
+.include ../spice/gc_column_est.spice
 .include ../spice/timing_gen.spice
 
 .control

@@ -25,6 +25,7 @@ xmacro CLK RST_N CE WE 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 REFCLK SLEEP
 .include ../spice/hilgem.spice
 .include ../spice/hilgem_core.spice
 .include ../spice/gc_column.spice
+.include ../spice/gc_column_est.spice
 .include ../spice/timing_gen.spice
 .include ../build/synth/hilgem_ctrl.spice
 

@@ -13,20 +13,21 @@ def bus(name, indices):
     return " ".join(f"{name}{index}" for index in reversed(indices))
 
 
-def column():
-    lines = [HEAD, f".subckt gc_column {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN D Q VREF VDD VSS", "", "* cells"]
+def column(name="gc_column", wires=False):
+    lines = [HEAD, f".subckt {name} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN D Q VREF VDD VSS", "", "* cells"]
     lines += [f"XC{row} WWL{row} WBL RWL{row} RBL VDD VSS gc_cell" for row in ROWS]
-    lines += ["", "* bitline wires, 16 cells at 4 um pitch",
-              "XWRBL RBL VSS cparasitic c=10f",
-              "XWWBL WBL VSS cparasitic c=10f",
-              "", "* predischarge, 30 fF from 0.7 V in under 1 ns",
+    if wires:
+        lines += ["", "* bitline wires, 16 cells at 4 um pitch",
+                  "XWRBL RBL VSS cparasitic c=10f",
+                  "XWWBL WBL VSS cparasitic c=10f"]
+    lines += ["", "* predischarge, 30 fF from 0.7 V in under 1 ns",
               "XMPRE RBL PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1",
               "", "* sense amplifier output q is a stored 0, qb the stored bit",
               "XSA RBL VREF SAE ZERO Q VDD VSS sense_amp",
               "XWD D WEN WBL VDD VSS write_driver",
               "", "* 1/16 of the 3 pF vref decoupling, 11.2 um square",
               "XCREF VREF VSS cap_cmim w=11.2u l=11.2u",
-              ".ends gc_column"]
+              f".ends {name}"]
     return lines
 
 
@@ -41,9 +42,10 @@ def core():
         lines += [f"XWW{row} WWL{row} VSS cparasitic c=8f", f"XWR{row} RWL{row} VSS cparasitic c=8f"]
     lines += ["", "* control wires across 16 columns"]
     lines += [f"XW{net} {net} VSS cparasitic c=12f" for net in ("PRE", "SAE", "WEN", "WWL_EN", "RWL_EN")]
-    lines += ["", "* columns"]
+    lines += ["", "* column 0 is the drawn one, the others schematic with estimated bitline wires"]
     for index in COLUMNS:
-        lines.append(f"XCOL{index} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN DC{index} QC{index} VREF VDD VSS gc_column")
+        cell = "gc_column" if index == 0 else "gc_column_est"
+        lines.append(f"XCOL{index} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN DC{index} QC{index} VREF VDD VSS {cell}")
     lines.append(".ends hilgem_core")
     return lines
 
@@ -73,7 +75,9 @@ def checkerboard():
 
 
 def main(circuits, benches):
-    for name, lines in (("gc_column", column()), ("hilgem_core", core()), ("hilgem", top())):
+    netlists = (("gc_column", column()), ("gc_column_est", column("gc_column_est", wires=True)),
+                ("hilgem_core", core()), ("hilgem", top()))
+    for name, lines in netlists:
         (pathlib.Path(circuits) / f"{name}.spice").write_text("\n".join(lines) + "\n")
     (pathlib.Path(benches) / "checkerboard_ic.spice").write_text("\n".join(checkerboard()) + "\n")
 
