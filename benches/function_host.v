@@ -86,11 +86,14 @@ module function_host (
         @(negedge clk);
         rst_n = 1'b1;
 
+        // every checkerboard row holds both values, so the one awake refresh before the first
+        // read-back writes back a 0 and a 1 in every column
         for (pass = 0; pass < 2; pass = pass + 1) begin
             inverse = pass;
             for (r = 0; r < 16; r = r + 1)
                 access(1'b1, r, pattern(r, inverse));
-            wait_refresh;
+            if (pass == 0)
+                wait_refresh;
             for (r = 0; r < 16; r = r + 1)
                 access(1'b0, r, 16'd0);
         end

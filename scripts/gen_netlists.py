@@ -74,12 +74,21 @@ def checkerboard():
     return lines
 
 
+def latches(top, core):
+    lines = [HEAD.replace("; edit", ", column latches at the start for benches that begin at full supply; edit")]
+    for index in COLUMNS:
+        lines += [f".ic v({top}qc{index})=0", f".ic v({core}xcol{index}.zero)={{vdd}}"]
+    return lines
+
+
 def main(circuits, benches):
     netlists = (("gc_column", column()), ("gc_column_est", column("gc_column_est", wires=True)),
                 ("hilgem_core", core()), ("hilgem", top()))
     for name, lines in netlists:
         (pathlib.Path(circuits) / f"{name}.spice").write_text("\n".join(lines) + "\n")
     (pathlib.Path(benches) / "checkerboard_ic.spice").write_text("\n".join(checkerboard()) + "\n")
+    (pathlib.Path(benches) / "latch_ic_core.spice").write_text("\n".join(latches("", "xcore.")) + "\n")
+    (pathlib.Path(benches) / "latch_ic_macro.spice").write_text("\n".join(latches("xmacro.", "xmacro.xcore.")) + "\n")
 
 
 if __name__ == "__main__":

@@ -26,6 +26,24 @@ XMD15 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
 XWRRBL RRBL VSS cparasitic c=11f
 XMRPRE RRBL PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* the replica word line carries a row's 15 other read-device sources, held off, and its wire
+XML1 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML2 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML3 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML4 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML5 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML6 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML7 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML8 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML9 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML10 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML11 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML12 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML13 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML14 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XML15 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+XWRRWL RRWL VSS cparasitic c=8f
+
 * sense enable latch, set by the replica, cleared when go falls
 XIHIT HIT_N RRBL VDD VSS sg13g2_inv_1
 XIHB HIT HIT_N VDD VSS sg13g2_inv_1
@@ -34,22 +52,23 @@ XNSAE SAEQ SET_N SAEQ_N VDD VSS sg13g2_nand2_1
 XNSAB SAEQ_N SAEQ GO VDD VSS sg13g2_nand2_1
 XBSAE SAE SAEQ VDD VSS sg13g2_buf_4
 
-* read word line and predischarge; rwl_en falls with sae, predischarge returns a delay later
-XARWL RWLEN_I GO RD SAEQ_N VDD VSS sg13g2_and3_1
-XBRWL RWL_EN RWLEN_I VDD VSS sg13g2_buf_4
-XDSA1 SAED1 SAEQ VDD VSS sg13g2_dlygate4sd3_1
-XASA1 SAED SAEQ SAED1 VDD VSS sg13g2_and2_1
+* read word line and predischarge stay until the column latches have resolved. Three delay cells
+* from the far end of sae cover a 40 mV decision at the slow corner, because pulling rbl down
+* under an undecided latch flips it.
+XDSA1 SAED1 SAE VDD VSS sg13g2_dlygate4sd3_1
+XDSA2 SAED2 SAED1 VDD VSS sg13g2_dlygate4sd3_1
+XDSA3 SAED3 SAED2 VDD VSS sg13g2_dlygate4sd3_1
+XASA1 SAED SAEQ SAED3 VDD VSS sg13g2_and2_1
 XISAD SAED_N SAED VDD VSS sg13g2_inv_1
+XARWL RWLEN_I GO RD SAED_N VDD VSS sg13g2_and3_1
+XBRWL RWL_EN RWLEN_I VDD VSS sg13g2_buf_4
 XNPRE PRE_I GO RD SAED_N VDD VSS sg13g2_nand3_1
 XBPRE PRE PRE_I VDD VSS sg13g2_buf_4
 
-* write start: at once for a write; for a refresh after the sensed data has reached the write drivers
-XDSA2 SAEDD1 SAED VDD VSS sg13g2_dlygate4sd3_1
-XASA2 SAEDD2 SAED SAEDD1 VDD VSS sg13g2_and2_1
-XDSA3 SAEDD3 SAEDD2 VDD VSS sg13g2_dlygate4sd3_1
-XASA3 SAEDD4 SAED SAEDD3 VDD VSS sg13g2_and2_1
-XDSA4 SAEDD5 SAEDD4 VDD VSS sg13g2_dlygate4sd3_1
-XASA4 SAEDD SAED SAEDD5 VDD VSS sg13g2_and2_1
+* write start: at once for a write; for a refresh one stage after the latches have resolved,
+* when the sensed data has reached the write drivers
+XDSA4 SAEDD1 SAED VDD VSS sg13g2_dlygate4sd3_1
+XASA4 SAEDD SAED SAEDD1 VDD VSS sg13g2_and2_1
 XISDD SAEDD_N SAEDD VDD VSS sg13g2_inv_1
 XNWT RDWAIT_N RD SAEDD_N VDD VSS sg13g2_nand2_1
 XAWS WRS GO WR RDWAIT_N VDD VSS sg13g2_and3_1
@@ -94,11 +113,15 @@ XMG12 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
 XMG13 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
 XMG14 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
 XMG15 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XWRWWL RWWL VSS cparasitic c=6f
+XWRWWL RWWL VSS cparasitic c=8f
 
-* replica word line low: thick-oxide inverter, strong pull-down so it trips below the write device threshold
-XMLN WLOW RWWL VSS VSS sg13_hv_nmos w=2.0u l=0.6u ng=1
-XMLP WLOW RWWL VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
+* replica word line low: thick-oxide inverter on vdd that trips below the write device threshold.
+* Cascodes with their gates on the rails take the 3.6 V edge of the word line on their inner nodes,
+* which otherwise coupled wlow 0.45 V past the rails onto the thin-oxide gate behind it.
+XMLN wlow_n RWWL VSS VSS sg13_hv_nmos w=2.0u l=0.6u ng=1 $ strong, so wlow rises late, near the threshold
+XMLNC WLOW VDD wlow_n VSS sg13_hv_nmos w=2.0u l=0.6u ng=1
+XMLP wlow_p RWWL VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMLPC WLOW VSS wlow_p VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
 XBLOW WLOW_B WLOW VDD VSS sg13g2_buf_1
 
 * wen holds the write bitlines until the replica word line is below threshold
