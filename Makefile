@@ -2,12 +2,13 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := spice/gc_column.spice spice/gc_column_est.spice spice/hilgem_core.spice spice/hilgem.spice benches/checkerboard_ic.spice
 
 include synth/synth.mk
+include layout/layout.mk
 
 .PHONY: all build generated check-generated sim test unit signoff clean
 
 all: build
 
-build: check-generated synth cosim
+build: check-generated synth cosim layout
 
 # committed netlists typed out by the generator must match it
 check-generated:
