@@ -147,19 +147,15 @@ class Canvas:
         half = self.rules['width'][layer]['value'] / 2
         self.box(layer, x - half, y - half, x + half, y + half, net)
 
-    def via(self, x, y, low, high, net, pads='square'):
-        """cuts from metal low to metal high, with pads on the metals between"""
-        names = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5']
+    def via(self, x, y, low, high, net):
         for level in range(low, high):
             self.cut(f'Via{level}', x, y, net)
         for level in range(low + 1, high):
-            self.pad(names[level - 1], x, y, net, pads)
+            self.pad(f'Metal{level}', x, y, net)
 
     def pad(self, layer, x, y, net, shape='square'):
         if shape == 'square':
             self.box(layer, x - 0.19, y - 0.19, x + 0.19, y + 0.19, net)
-        elif shape == 'up':
-            self.box(layer, x - 0.1, y - 0.145, x + 0.1, y + 0.6, net)
         elif shape == 'down':
             self.box(layer, x - 0.1, y - 0.6, x + 0.1, y + 0.145, net)
         else:
@@ -169,8 +165,7 @@ class Canvas:
 
     def finish(self):
         for layer, entry in self.rules['area'].items():
-            small = self.region(layer).with_area(0, nm(1) * nm(entry['value']) // 1, False)
-            small = [p for p in small.each() if p.area() < entry['value'] * NM * NM]
+            small = [p for p in self.region(layer).each() if p.area() < entry['value'] * NM * NM]
             if small:
                 raise RuleError(f'{layer} shape at {small[0].bbox()} is under {entry["value"]} um2 '
                                 f'({entry["rule"]})')
@@ -203,7 +198,7 @@ class Canvas:
 # gain cell
 
 def draw_cell(canvas, x, y, cell, k):
-    """one bit at (x, y); returns the cell pitch"""
+    # one bit with its lower left corner at (x, y); returns the cell's pitch and track positions
     mw, mr, cs = cell['XMW'], cell['XMR'], cell['XCS']
     ww, lw = size(mw['params']['w']), size(mw['params']['l'])
     wr, lr = size(mr['params']['w']), size(mr['params']['l'])
@@ -329,7 +324,6 @@ def draw_array(canvas, y0, cell, rows):
     canvas.box('Metal2', geometry['rbl_x'] - 0.1, y0 - 1.0, geometry['rbl_x'] + 0.1, top, 'RBL')
     canvas.box('Metal2', geometry['wbl_x'] - 0.1, y0 - 1.0, geometry['wbl_x'] + 0.1, top - pitch + 2.2, 'WBL')
     canvas.box('Metal4', geometry['vdd_x'] - 0.1, y0 - 1.0, geometry['vdd_x'] + 0.1, top - pitch + 2.7, 'VDD')
-    geometry['top'] = top
     return geometry
 
 
@@ -351,7 +345,6 @@ def flatten(subckts):
 
 
 def fingers(devices, rules):
-    """split each device into fingers of at most 2 um, pairs as A B B A with end dummies"""
     match = rules['matching']
     by_name = {d['name']: d for d in devices}
     rows = {'n': [], 'p': []}
@@ -402,7 +395,7 @@ def check_matching(placed, rules):
 
 
 def draw_finger(canvas, finger, x0, edge, side):
-    """one transistor finger, channel along x; side is +1 when the track channel lies above"""
+    # side is +1 when the track channel lies above the finger, -1 below
     w, l = finger['w'], finger['l']
     gap = max(0.11, math.ceil((0.34 - l / 2) * 200 - 1e-6) / 200)
     xs = x0 + 0.15
@@ -442,7 +435,6 @@ def draw_finger(canvas, finger, x0, edge, side):
 
 
 def draw_periphery(canvas, subckts, rules, left, base):
-    """rows and channel from y = base up; returns the top of the pmos well"""
     rows = fingers(flatten(subckts), rules)
     zone = {'RBL': ('Metal2', 0.80), 'VDD': ('Metal4', 1.40), 'VSS': ('Metal4', 2.20), 'WBL': ('Metal2', 3.01),
             'VREF': ('Metal4', 5.45)}
@@ -507,7 +499,7 @@ def draw_periphery(canvas, subckts, rules, left, base):
             'placed': placed}
 
 
-def connect(canvas, periphery, array, y_array):
+def connect(canvas, periphery, y_array):
     track, zone = periphery['track'], periphery['zone']
     p_mid = periphery['p_top'] - 0.6 + 0.18
     n_mid = periphery['n_rail'] + 0.18
@@ -529,7 +521,7 @@ def connect(canvas, periphery, array, y_array):
 
 
 def draw_decap(canvas, cap, periphery):
-    """vref decoupling below the nmos row, plate tied to the row's substrate tap"""
+    # plate tied to the nmos row's substrate tap
     w, l = size(cap['params']['w']), size(cap['params']['l'])
     enclosure = canvas.rules['enclosure']['Metal5_MIM']['value']
     x0 = 6.0
@@ -569,8 +561,8 @@ def main(argv):
         periphery = draw_periphery(canvas, subckts, rules, 7.0, 20.0)
         y_array = periphery['p_top'] + 2.0
         y_array = math.ceil(y_array * 100) / 100
-        array = draw_array(canvas, y_array, cell, rows)
-        connect(canvas, periphery, array, y_array)
+        draw_array(canvas, y_array, cell, rows)
+        connect(canvas, periphery, y_array)
         decap = next(i for i in column['instances'] if i['model'] == 'cap_cmim')
         draw_decap(canvas, decap, periphery)
         canvas.finish()

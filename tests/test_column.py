@@ -1,0 +1,88 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / 'layout'))
+import column  # noqa: E402
+
+RULES = json.loads((ROOT / 'layout/rules.json').read_text())
+
+
+def canvas():
+    return column.Canvas(RULES, 'probe')
+
+
+def test_space_to_another_net_is_enforced():
+    c = canvas()
+    c.box('Metal2', 0, 0, 0.2, 2, 'a')
+    c.box('Metal2', 0.41, 0, 0.61, 2, 'b')
+    with pytest.raises(column.RuleError, match='M2.b'):
+        c.box('Metal2', -0.4, 0, -0.2, 2, 'c')
+
+
+def test_same_net_may_touch():
+    c = canvas()
+    c.box('Metal1', 0, 0, 0.2, 2, 'a')
+    c.box('Metal1', 0.1, 0, 0.5, 2, 'a')
+
+
+def test_short_between_nets_is_refused():
+    c = canvas()
+    c.box('Metal3', 0, 0, 0.2, 2, 'a')
+    with pytest.raises(column.RuleError, match='touches'):
+        c.box('Metal3', 0.2, 0, 0.4, 2, 'b')
+
+
+def test_wide_line_needs_the_wider_space():
+    c = canvas()
+    c.box('Metal1', 0, 0, 0.5, 2, 'wide')
+    c.box('Metal1', 0.5, 2.19, 1.0, 2.5, 'corner')
+    with pytest.raises(column.RuleError, match='M1.e'):
+        c.box('Metal1', 0.7, 0, 0.9, 2, 'beside')
+
+
+def test_narrow_width_off_grid_and_cut_size_are_refused():
+    c = canvas()
+    with pytest.raises(column.RuleError, match='M2.a'):
+        c.box('Metal2', 0, 0, 0.15, 1, 'a')
+    with pytest.raises(column.RuleError, match='grid'):
+        c.box('Metal2', 0, 0, 0.2012, 1, 'a')
+    with pytest.raises(column.RuleError, match='V1.a'):
+        c.box('Via1', 0, 0, 0.2, 0.2, 'a')
+
+
+def test_small_metal_area_is_refused_at_the_end():
+    c = canvas()
+    c.box('Metal2', 0, 0, 0.2, 0.5, 'a')
+    with pytest.raises(column.RuleError, match='M2.d'):
+        c.finish()
+
+
+def test_pairs_are_placed_around_one_centroid_with_dummies():
+    spice = ROOT / 'spice'
+    subckts = column.read_subckts(spice / 'gc_column.spice', spice / 'sense_amp.spice',
+                                  spice / 'write_driver.spice')
+    rows = column.fingers(column.flatten(subckts), RULES)
+    names = [f['name'] for f in rows['p']][:6]
+    assert names == ['dummy', 'XIP', 'XIN', 'XIN', 'XIP', 'dummy']
+    placed = [dict(f, x=i * 1.5, pitch=1.5) for kind in 'np' for i, f in enumerate(rows[kind])]
+    column.check_matching(placed, RULES)
+
+
+def test_offset_centroid_is_refused():
+    fingers = [{'name': n, 'w': 1.0, 'l': 0.5, 'x': x, 'pitch': 1.5}
+               for n, x in (('dummy', 0), ('XIP', 1.5), ('XIP', 3.0), ('XIN', 4.5), ('XIN', 6.0), ('dummy', 7.5))]
+    rules = dict(RULES, matching=dict(RULES['matching'], pairs=[['XIP', 'XIN']]))
+    with pytest.raises(column.RuleError, match='centroid'):
+        column.check_matching(fingers, rules)
+
+
+def test_missing_dummy_is_refused():
+    fingers = [{'name': n, 'w': 1.0, 'l': 0.5, 'x': x, 'pitch': 1.5}
+               for n, x in (('XIP', 1.5), ('XIN', 3.0), ('XIN', 4.5), ('XIP', 6.0), ('dummy', 7.5))]
+    rules = dict(RULES, matching=dict(RULES['matching'], pairs=[['XIP', 'XIN']]))
+    with pytest.raises(column.RuleError, match='dummy'):
+        column.check_matching(fingers, rules)
