@@ -72,8 +72,7 @@ down to the Metal1 strap between MW's drain and MR's gate.
 Sense amplifier matching
 ------------------------
 
-Every device is drawn as fingers of at most 2 um. The unpaired devices come first in each row, so
-the latch outputs reach the output NOR gates over short tracks. The four pairs that set the offset are split into
+Every device is drawn as fingers of at most 2 um. The four pairs that set the offset are split into
 two fingers a side and placed A B B A with a dummy finger of the same size at each end, so each pair
 shares a centroid and sees the same neighbours. The script checks the centroids and the dummies
 after placing.
@@ -134,22 +133,21 @@ From ``signoff run signoff/gc_column.toml`` (capacitance-only extraction):
    * - Check
      - Result
    * - DRC, the kit's decks (main, front end, maximal)
-     - 0 violations; density and antenna rules not run
+     - 0 violations, 12 s; density and antenna rules not run
    * - LVS
      - match
    * - Extraction
-     - 255.4 fF of wiring, RBL 30.9 fF, WBL 21.5 fF, sense-amplifier latch nodes 33.5 and 33.1 fF
+     - 250.8 fF of wiring, RBL 24.1 fF, WBL 20.9 fF, sense-amplifier latch nodes 32.5 and 33.3 fF
    * - Own check (LU.b, wide-line spacing)
      - pass
    * - Planted fault (tie implant removed)
      - caught by the own check
    * - Read access at slow, extracted column
-     - 6.10 ns (at most 8 ns), against 4.64 ns on the schematic
+     - 6.33 ns (at most 8 ns), against 4.64 ns on the schematic
 
 The read-access item is not signed off, because the access testbench also holds the timing
 generator, the word-line drivers and fifteen more gain cells on row 0, which stay schematic.
 
 The periphery is 47.7 um wide and is not pitch-matched to the 5 um column, so sixteen drawn columns
-can't abut as they stand. Its single channel also gives the latch nodes about 33 fF of track, where
-every stub crosses the other nets' tracks, and RBL about 31 fF. Together they account for most of
-the 1.5 ns that extraction adds to the read access.
+can't abut as they stand. Its single channel also gives the latch nodes about 33 fF of track, which
+accounts for most of the 1.7 ns that extraction adds to the read access.

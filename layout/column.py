@@ -348,6 +348,7 @@ def fingers(devices, rules):
     match = rules['matching']
     by_name = {d['name']: d for d in devices}
     rows = {'n': [], 'p': []}
+    paired = set()
 
     def split(dev, count):
         w, l = size(dev['params']['w']), size(dev['params']['l'])
@@ -355,12 +356,6 @@ def fingers(devices, rules):
         return [{'name': dev['name'], 'w': round(w / count, 3), 'l': l, 'd': d, 'g': g, 's': s, 'b': b}
                 for _ in range(count)]
 
-    # unpaired devices first, so the latch outputs reach the output gates over short tracks
-    for dev in devices:
-        if any(dev['name'] in pair for pair in match['pairs']):
-            continue
-        kind = 'p' if 'pmos' in dev['model'] else 'n'
-        rows[kind].extend(split(dev, math.ceil(size(dev['params']['w']) / 2.0 - 1e-9)))
     for first, second in match['pairs']:
         a, b = by_name[first], by_name[second]
         if a['params'] != b['params'] or a['model'] != b['model']:
@@ -373,6 +368,12 @@ def fingers(devices, rules):
         rows[kind].append(dict(dummy))
         rows[kind].extend(next(order[c]) for c in match['pattern'])
         rows[kind].append(dict(dummy))
+        paired.update((first, second))
+    for dev in devices:
+        if dev['name'] in paired:
+            continue
+        kind = 'p' if 'pmos' in dev['model'] else 'n'
+        rows[kind].extend(split(dev, math.ceil(size(dev['params']['w']) / 2.0 - 1e-9)))
     return rows
 
 

@@ -66,9 +66,8 @@ def test_pairs_are_placed_around_one_centroid_with_dummies():
     subckts = column.read_subckts(spice / 'gc_column.spice', spice / 'sense_amp.spice',
                                   spice / 'write_driver.spice')
     rows = column.fingers(column.flatten(subckts), RULES)
-    names = [f['name'] for f in rows['p']]
-    start = names.index('XIP') - 1
-    assert names[start:start + 6] == ['dummy', 'XIP', 'XIN', 'XIN', 'XIP', 'dummy']
+    names = [f['name'] for f in rows['p']][:6]
+    assert names == ['dummy', 'XIP', 'XIN', 'XIN', 'XIP', 'dummy']
     placed = [dict(f, x=i * 1.5, pitch=1.5) for kind in 'np' for i, f in enumerate(rows[kind])]
     column.check_matching(placed, RULES)
 
