@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Latch-up tie reach (LU.b) and wide-line spacing on a drawn layout, from layout/rules.json."""
 import argparse
 import json
 import sys
