@@ -56,6 +56,8 @@ xbl15 rbl15 0 cparasitic c=30f
 .include column_rig.spice
 .include ../spice/gc_column.spice
 .include ../spice/timing_gen.spice
+.include ../spice/wwl_driver.spice
+.include ../spice/rwl_driver.spice
 .include ../spice/gc_cell.spice
 
 .csparam supply={vdd}

@@ -197,7 +197,7 @@ class Canvas:
 
 # gain cell
 
-def draw_cell(canvas, x, y, cell, k):
+def draw_cell(canvas, x, y, cell, k=''):
     # one bit with its lower left corner at (x, y); returns the cell's pitch and track positions
     mw, mr, cs = cell['XMW'], cell['XMR'], cell['XCS']
     ww, lw = size(mw['params']['w']), size(mw['params']['l'])
@@ -300,6 +300,14 @@ def draw_cell(canvas, x, y, cell, k):
     canvas.label('Metal3', x + 0.1, y + 0.15, rwl)
     canvas.label('Metal3', x + 0.1, y + write_mid, wwl)
 
+    # bitlines, supply spine, plate and wells over the whole pitch, so that cells stack by abutment
+    canvas.box('Metal2', x + xr0 + 0.08, y, x + xr0 + 0.28, y + pitch_y, 'RBL')
+    canvas.box('Metal2', x + xw0 + 0.05, y, x + xw0 + 0.25, y + pitch_y, 'WBL')
+    canvas.box('Metal4', x + rwl_x - 0.1, y, x + rwl_x + 0.1, y + pitch_y, 'VDD')
+    box('Metal5', 0, cap_y0 - plate, cap_w + 2 * plate, cap_y0 + cap_l + plate, 'VSS')
+    box('NWell', 0, -0.3, xr1 + 0.62, pitch_y)
+    box('ThickGateOx', 0, -0.3, width, pitch_y)
+
     if ptap_x1 + canvas.rules['separation']['NWell_pTie_thick']['value'] > width:
         raise RuleError('substrate tie too close to the next column\'s nwell')
     geometry = {'width': width, 'pitch': pitch_y, 'rbl_x': xr0 + 0.18, 'wbl_x': xw0 + 0.15,
@@ -313,17 +321,11 @@ def draw_array(canvas, y0, cell, rows):
     pitch = geometry['pitch']
     for k in range(1, rows):
         draw_cell(canvas, 0, y0 + k * pitch, cell, k)
-    top = y0 + rows * pitch
-    plate = canvas.rules['enclosure']['Metal5_MIM']['value']
 
-    # column-long shapes
-    canvas.box('NWell', geometry['nwell'][0], y0 - 0.3, geometry['nwell'][1], top)
-    canvas.box('ThickGateOx', 0, y0 - 0.3, geometry['width'], top)
-    canvas.box('Metal5', 0, y0 + geometry['cap_y0'] - plate, geometry['plate'],
-               top - pitch + geometry['cap_y0'] + geometry['cap_l'] + plate, 'VSS')
-    canvas.box('Metal2', geometry['rbl_x'] - 0.1, y0 - 1.0, geometry['rbl_x'] + 0.1, top, 'RBL')
-    canvas.box('Metal2', geometry['wbl_x'] - 0.1, y0 - 1.0, geometry['wbl_x'] + 0.1, top - pitch + 2.2, 'WBL')
-    canvas.box('Metal4', geometry['vdd_x'] - 0.1, y0 - 1.0, geometry['vdd_x'] + 0.1, top - pitch + 2.7, 'VDD')
+    # bitlines and supply spine down into the periphery
+    canvas.box('Metal2', geometry['rbl_x'] - 0.1, y0 - 1.0, geometry['rbl_x'] + 0.1, y0, 'RBL')
+    canvas.box('Metal2', geometry['wbl_x'] - 0.1, y0 - 1.0, geometry['wbl_x'] + 0.1, y0, 'WBL')
+    canvas.box('Metal4', geometry['vdd_x'] - 0.1, y0 - 1.0, geometry['vdd_x'] + 0.1, y0, 'VDD')
     return geometry
 
 
@@ -556,6 +558,22 @@ def main(argv):
     column = subckts['gc_column']
     cell = {i['name']: i for i in subckts['gc_cell']['instances']}
     rows = sum(1 for i in column['instances'] if i['model'] == 'gc_cell')
+    try:
+        single = Canvas(rules, 'gc_cell')
+        geometry = draw_cell(single, 0, 0, cell)
+        middle = geometry['pitch'] / 2
+        single.label('Metal2', geometry['rbl_x'], middle, 'RBL')
+        single.label('Metal2', geometry['wbl_x'], middle, 'WBL')
+        single.label('Metal4', geometry['vdd_x'], middle, 'VDD')
+        single.label('Metal5', geometry['plate'] / 2, middle, 'VSS')
+        single.finish()
+    except RuleError as error:
+        print(f'layout: rule violation in gc_cell: {error}', file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    single.layout.write(str(out.parent / 'gc_cell.gds'))
+    print(f'layout: wrote {out.parent / "gc_cell.gds"}')
+
     canvas = Canvas(rules, 'gc_column')
     try:
         periphery = draw_periphery(canvas, subckts, rules, 7.0, 20.0)
