@@ -197,14 +197,15 @@ class Canvas:
 
 # gain cell
 
-def draw_cell(canvas, x, y, cell, k=''):
+def draw_cell(canvas, x, y, cell, k='', bitlines=('RBL', 'WBL'), node=None):
     # one bit with its lower left corner at (x, y); returns the cell's pitch and track positions
     mw, mr, cs = cell['XMW'], cell['XMR'], cell['XCS']
     ww, lw = size(mw['params']['w']), size(mw['params']['l'])
     wr, lr = size(mr['params']['w']), size(mr['params']['l'])
     cap_w, cap_l = size(cs['params']['w']), size(cs['params']['l'])
     box = lambda layer, x0, y0, x1, y1, net=None: canvas.box(layer, x + x0, y + y0, x + x1, y + y1, net)
-    wwl, rwl, sn = f'WWL{k}', f'RWL{k}', f'SN{k}'
+    wwl, rwl, sn = f'WWL{k}', f'RWL{k}', node or f'SN{k}'
+    rbl, wbl = bitlines
 
     # read device, channel along y in the column's nwell
     xr0, yr0 = 0.62, 0.40
@@ -218,9 +219,9 @@ def draw_cell(canvas, x, y, cell, k=''):
     for i in range(contacts):
         cx = first + i * 0.34
         box('Cont', cx, yr0 + 0.07, cx + 0.16, yr0 + 0.23, rwl)
-        box('Cont', cx, yr1 - 0.23, cx + 0.16, yr1 - 0.07, 'RBL')
+        box('Cont', cx, yr1 - 0.23, cx + 0.16, yr1 - 0.07, rbl)
     box('Metal1', xr0 + 0.01, yr0 + 0.02, xr1 - 0.03, yr0 + 0.28, rwl)
-    box('Metal1', xr0 + 0.01, yr1 - 0.28, xr1 - 0.03, yr1 - 0.02, 'RBL')
+    box('Metal1', xr0 + 0.01, yr1 - 0.28, xr1 - 0.03, yr1 - 0.02, rbl)
     gate_mid = yr0 + 0.34 + lr / 2
     box('Cont', xr1 + 0.23, gate_mid - 0.08, xr1 + 0.39, gate_mid + 0.08, sn)
 
@@ -230,7 +231,7 @@ def draw_cell(canvas, x, y, cell, k=''):
     box('Activ', xw0, yw0, xw1, yw1, f'MW{k}')
     box('GatPoly', xw0 - 0.18, yw0 + 0.34, xw1 + 0.52, yw0 + 0.34 + lw, wwl)
     box('Cont', xw0 + 0.07, yw0 + 0.07, xw0 + 0.23, yw0 + 0.23, sn)
-    box('Cont', xw0 + 0.07, yw1 - 0.23, xw0 + 0.23, yw1 - 0.07, 'WBL')
+    box('Cont', xw0 + 0.07, yw1 - 0.23, xw0 + 0.23, yw1 - 0.07, wbl)
     write_mid = yw0 + 0.34 + lw / 2
     poly_x = xw1 + 0.37
     box('Cont', poly_x - 0.08, write_mid - 0.08, poly_x + 0.08, write_mid + 0.08, wwl)
@@ -255,11 +256,11 @@ def draw_cell(canvas, x, y, cell, k=''):
     box('Metal1', xw0 + 0.02, ptap_y + 0.02, ptap_x1 - 0.02, ptap_y + 0.28, 'VSS')
 
     # bitline, word-line and supply taps
-    canvas.box('Metal1', x + xw0 - 0.005, y + yw1 - 0.305, x + xw1 + 0.005, y + yw1, 'WBL')
-    canvas.cut('Via1', x + xw0 + 0.15, y + yw1 - 0.15, 'WBL')
+    canvas.box('Metal1', x + xw0 - 0.005, y + yw1 - 0.305, x + xw1 + 0.005, y + yw1, wbl)
+    canvas.cut('Via1', x + xw0 + 0.15, y + yw1 - 0.15, wbl)
     canvas.box('Metal1', x + poly_x - 0.155, y + write_mid - 0.155, x + poly_x + 0.155, y + write_mid + 0.155, wwl)
     canvas.via(x + poly_x, y + write_mid, 1, 3, wwl)
-    canvas.cut('Via1', x + xr0 + 0.18, y + yr1 - 0.15, 'RBL')
+    canvas.cut('Via1', x + xr0 + 0.18, y + yr1 - 0.15, rbl)
     rwl_x = xr1 - 0.22
     canvas.cut('Via1', x + rwl_x, y + yr0 + 0.15, rwl)
     canvas.box('Metal2', x + rwl_x - 0.13, y, x + rwl_x + 0.13, y + yr0 + 0.295, rwl)
@@ -301,8 +302,8 @@ def draw_cell(canvas, x, y, cell, k=''):
     canvas.label('Metal3', x + 0.1, y + write_mid, wwl)
 
     # bitlines, supply spine, plate and wells over the whole pitch, so that cells stack by abutment
-    canvas.box('Metal2', x + xr0 + 0.08, y, x + xr0 + 0.28, y + pitch_y, 'RBL')
-    canvas.box('Metal2', x + xw0 + 0.05, y, x + xw0 + 0.25, y + pitch_y, 'WBL')
+    canvas.box('Metal2', x + xr0 + 0.08, y, x + xr0 + 0.28, y + pitch_y, rbl)
+    canvas.box('Metal2', x + xw0 + 0.05, y, x + xw0 + 0.25, y + pitch_y, wbl)
     canvas.box('Metal4', x + rwl_x - 0.1, y, x + rwl_x + 0.1, y + pitch_y, 'VDD')
     box('Metal5', 0, cap_y0 - plate, cap_w + 2 * plate, cap_y0 + cap_l + plate, 'VSS')
     box('NWell', 0, -0.3, xr1 + 0.62, pitch_y)

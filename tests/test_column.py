@@ -61,6 +61,42 @@ def test_small_metal_area_is_refused_at_the_end():
         c.finish()
 
 
+def gain_cell():
+    subckts = column.read_subckts(ROOT / 'spice/gc_cell.spice')
+    return {i['name']: i for i in subckts['gc_cell']['instances']}
+
+
+def test_cells_abut_side_by_side_and_stacked():
+    cell = gain_cell()
+    c = canvas()
+    geometry = column.draw_cell(c, 0, 0, cell, 0, ('RBL0', 'WBL0'), 'SN0_0')
+    assert geometry['width'] == pytest.approx(5.0)
+    assert geometry['pitch'] == pytest.approx(3.28)
+    for col, row in ((1, 0), (0, 1), (1, 1)):
+        column.draw_cell(c, col * geometry['width'], row * geometry['pitch'], cell, row,
+                         (f'RBL{col}', f'WBL{col}'), f'SN{row}_{col}')
+    c.finish()
+
+
+def test_cells_closer_than_the_pitch_are_refused():
+    cell = gain_cell()
+    c = canvas()
+    geometry = column.draw_cell(c, 0, 0, cell, 0, ('RBL0', 'WBL0'), 'SN0_0')
+    with pytest.raises(column.RuleError):
+        column.draw_cell(c, geometry['width'] - 0.2, 0, cell, 0, ('RBL1', 'WBL1'), 'SN0_1')
+
+
+def test_gain_cell_is_written_with_its_ports(tmp_path):
+    assert column.main(['column.py', str(tmp_path / 'gc_column.gds')]) == 0
+    layout = column.db.Layout()
+    layout.read(str(tmp_path / 'gc_cell.gds'))
+    top = layout.top_cell()
+    labels = {shape.text.string for index in layout.layer_indexes()
+              for shape in top.shapes(index).each() if shape.is_text()}
+    assert top.name == 'gc_cell'
+    assert labels == {'WWL', 'WBL', 'RWL', 'RBL', 'VDD', 'VSS'}
+
+
 def test_pairs_are_placed_around_one_centroid_with_dummies():
     spice = ROOT / 'spice'
     subckts = column.read_subckts(spice / 'gc_column.spice', spice / 'sense_amp.spice',
