@@ -7,13 +7,20 @@ The periphery holds the predischarge device, the sense amplifier, the write driv
 share of the VREF decoupling. The layout is written by ``layout/column.py``, a klayout.db script
 that reads ``spice/gc_column.spice`` and the leaf netlists it instantiates, takes every width,
 space, enclosure and matching rule from ``layout/rules.json``, and stops with the rule's name when
-a placement breaks one. ``make layout`` writes ``build/gds/gc_column.gds``.
+a placement breaks one. ``make layout`` writes ``build/gds/gc_column.gds`` and
+``build/gds/gc_cell.gds``. The second holds one gain cell alone, drawn by the same function that
+places the sixteen cells of the column, so the cell is checked, extracted and simulated as its own
+block wherever a testbench instantiates it outside the column.
 
 .. image:: layout_column.png
    :width: 40%
 
-The picture is made by
-``python3 layout/render.py build/gds/gc_column.gds doc/layout_column.png $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp``.
+.. image:: layout_cell.png
+   :width: 40%
+
+The pictures are made by
+``python3 layout/render.py build/gds/CELL.gds doc/PICTURE.png $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp``
+with CELL gc_column or gc_cell.
 
 Floorplan
 ---------
@@ -64,7 +71,12 @@ two transistors, sets the pitch in both directions:
      - 5.00 um, against 4.52 um for the devices and the next column's NWell
 
 MR sits in an NWell strip that runs down the column and MW in the substrate 0.62 um away (NW.d1).
-Each cell has its own NWell tie on VDD and substrate tie on VSS, so no tap rows are needed. Both
+Each cell has its own NWell tie on VDD and substrate tie on VSS, so no tap rows are needed.
+RBL and WBL (Metal2), the VDD spine (Metal4), the VSS plate (Metal5), the NWell strip and the
+ThickGateOx region are drawn over the full pitch of every cell, and the word lines (Metal3) over its
+full width, so cells connect by abutment in both directions. Two cells side by side and two stacked
+pass the script's own space checks (``tests/test_column.py``); the kit's DRC has been run on the
+column and on one cell, not on a two-dimensional array. Both
 devices and both ties lie under one ThickGateOx region. The MIM is contacted by Vmim on its top
 plate. TopMetal1 carries the storage node to a TopVia1 on a Metal5 island, and a via stack takes it
 down to the Metal1 strap between MW's drain and MR's gate.
@@ -122,6 +134,36 @@ TopMetal1 to MIM. ``scripts/rulecheck.py`` then measures two rules on the writte
 Rule values are those of the SG13G2 Layout Rules, cited in ``layout/rules.json`` by rule name and
 section.
 
+Extracted net names
+-------------------
+
+The extracted netlist keeps the schematic's names in lower case, with the instance path joined by
+an underscore. These are the names for probes and ``.ic`` lines in testbenches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Name in gc_column
+     - Name in gc_cell
+   * - storage node of row k
+     - ``xck_sn`` (``xc0_sn`` to ``xc15_sn``)
+     - ``sn``
+   * - read and write bitlines
+     - ``rbl``, ``wbl``
+     - ports ``RBL``, ``WBL``
+   * - StrongARM latch outputs
+     - ``xsa_out_p``, ``xsa_out_n``
+     -
+   * - NOR latch outputs
+     - ``zero`` (stored 0) and port ``Q``
+     -
+   * - NOR latch stacks
+     - ``xsa_q_stack``, ``xsa_qb_stack``
+     -
+
+A cell instantiated by a testbench (for example ``xrow1``) is reached as ``xrow1.sn``.
+
 Status
 ------
 
@@ -133,21 +175,31 @@ From ``signoff run signoff/gc_column.toml`` (capacitance-only extraction):
    * - Check
      - Result
    * - DRC, the kit's decks (main, front end, maximal)
-     - 0 violations, 12 s; density and antenna rules not run
+     - 0 violations on gc_column and gc_cell; density and antenna rules not run
    * - LVS
-     - match
+     - match on gc_column and gc_cell
    * - Extraction
-     - 250.8 fF of wiring, RBL 24.1 fF, WBL 20.9 fF, sense-amplifier latch nodes 32.5 and 33.3 fF
+     - 251.0 fF of wiring in gc_column (RBL 24.1 fF, WBL 20.9 fF, latch nodes 32.5 and
+       33.3 fF), 4.5 fF in gc_cell
    * - Own check (LU.b, wide-line spacing)
      - pass
    * - Planted fault (tie implant removed)
      - caught by the own check
-   * - Read access at slow, extracted column
-     - 6.33 ns (at most 8 ns), against 4.64 ns on the schematic
+   * - Read access at slow, extracted column and extracted row cells
+     - 6.43 ns (at most 8 ns), against 4.64 ns on the schematic
+   * - Verdict
+     - SIGNOFF PASS
 
-The read-access item is not signed off, because the access testbench also holds the timing
-generator, the word-line drivers and fifteen more gain cells on row 0, which stay schematic.
+The access testbench holds the extracted column and fifteen extracted gain cells on row 0. Its
+timing generator and word-line drivers stay schematic, are not listed in ``gc_column.toml`` and
+are included by the deck itself.
+
+The same testbench in the macro's models configuration (``signoff sim signoff/hilgem.toml access
+--corner slow``), where every gain cell is the extracted gc_cell, gives 6.44 ns of read access and a
+refresh cycle of 21.3 ns, above the 18 ns of the macro's own row (see the note on the refresh cycle
+with the extracted column).
 
 The periphery is 47.7 um wide and is not pitch-matched to the 5 um column, so sixteen drawn columns
-can't abut as they stand. Its single channel also gives the latch nodes about 33 fF of track, which
-accounts for most of the 1.7 ns that extraction adds to the read access.
+can't abut as they stand. Its single channel also gives each latch node about 33 fF of track, the
+largest wiring load of the periphery. Extraction adds 1.8 ns to read access in all. A pitch-matched
+periphery is not drawn yet.
