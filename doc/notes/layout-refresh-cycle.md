@@ -1,10 +1,10 @@
 # Refresh cycle with the extracted column
 
 The access testbench in the macro's models configuration, at slow, gave a refresh cycle (GO to
-DONE) of 21.3 ns against the 18 ns of the macro's own row, with read access at 6.44 ns. The same
-testbench on the schematic column gave 16.6 ns. Before the gain cell had a layout of its own, this
-run did not finish at all: ngspice stopped at 445.9 ns, inside the refresh, with 'timestep too
-small' at node xrig.xbrd.net1.
+DONE) of 21.3 ns against the 18 ns of the macro's own row, with read access at 6.44 ns. The first
+landing's sign-off run gave 16.6 ns on the schematic column. Before the gain cell had a layout of
+its own, this run did not finish at all: ngspice stopped at 445.9 ns, inside the refresh, with
+'timestep too small' at node xrig.xbrd.net1.
 
 ## Cause
 
