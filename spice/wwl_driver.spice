@@ -2,30 +2,48 @@
 .subckt wwl_driver SEL EN WWL VDD VWW VSS
 
 * select gate, core supply
-XGP1 select_n SEL VDD VDD sg13_lv_pmos w=1u l=0.13u $ light load, the switch gates are core devices
-XGP2 select_n EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ same as XGP1
-XGN1 select_n SEL stack VSS sg13_lv_nmos w=1u l=0.13u $ series pair, matches the pmos edge
-XGN2 stack EN VSS VSS sg13_lv_nmos w=1u l=0.13u $ same as XGN1
-XIP select select_n VDD VDD sg13_lv_pmos w=2u l=0.13u $ drives the gate of XMN1
-XIN select select_n VSS VSS sg13_lv_nmos w=1u l=0.13u $ half the pmos for a symmetric edge
+XGP1 select_n SEL VDD VDD sg13_lv_pmos w=2u l=0.13u $ drives the pull-down switch and a shifter leg
+XGP2 select_n EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XGN1 select_n SEL stack VSS sg13_lv_nmos w=2u l=0.13u
+XGN2 stack EN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XIP select select_n VDD VDD sg13_lv_pmos w=2u l=0.13u
+XIN select select_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* level shifter to VWW
-* The pull-downs see only VDD on their gates (0.3 V of overdrive at sf and 0 C) and must overpower
-* a fully on pmos at 3.6 V, so the pmos pair is kept narrow and long. Each pull-down is a core
-* switch under a thick-oxide cascode whose gate sits on VDD. The cascode keeps the switch's gate
-* edge off up and up_b, which otherwise dip 0.55 V below VSS and put 4.2 V across the pmos pair.
-XMN1 middle_b select VSS VSS sg13_lv_nmos w=2u l=0.13u $ sees at most VDD, held there by XCN1
-XCN1 up_b VDD middle_b VSS sg13_hv_nmos w=6u l=0.6u $ with XMN1 overpowers XMP1 at sf; rating l
-XMN2 middle select_n VSS VSS sg13_lv_nmos w=2u l=0.13u $ same as XMN1
-XCN2 up VDD middle VSS sg13_hv_nmos w=6u l=0.6u $ same as XCN1, sets the wwl fall
-XMP1 up_b up VWW VWW sg13_hv_pmos w=0.3u l=1u $ weak so XMN1 wins at sf
-XMP2 up up_b VWW VWW sg13_hv_pmos w=0.3u l=1u $ same as XMP1, sets the slow wwl rise
+* level shifter, up side: pulled down while the row is selected
+* Its cascode's gate follows select_n, so up_top falls to one threshold above VSS during a write and
+* XMP2 turns on hard. In idle the gate is at VDD and up_top at VWW.
+XMN1 up_foot select VSS VSS sg13_lv_nmos w=4u l=0.13u $ sees at most VDD, held there by XCN1
+XCN1 up_mid VDD up_foot VSS sg13_hv_nmos w=10u l=0.6u $ gate on VDD keeps VWW off the core switch
+XCP1 up_mid select_n up_top up_top sg13_hv_pmos w=4u l=0.5u $ own well, no body effect on the low level
+XMP1 up_top hold_top VWW VWW sg13_hv_pmos w=1u l=0.5u $ weak so the pull-down leg wins at sf
 
-* output buffer, VWW to VSS
-* WWL follows up through two inversions. up is the node that the strong pull-down moves, so the
-* fall of WWL, which ends a write, never waits for a weak pmos.
-XDP drive_b up VWW VWW sg13_hv_pmos w=3u l=0.5u $ wide so drive_b rises as soon as up leaves VWW
-XDN drive_b up VSS VSS sg13_hv_nmos w=0.5u l=0.6u $ narrow, keeps the load on up small
-XOP WWL drive_b VWW VWW sg13_hv_pmos w=4u l=0.5u $ about 0.5 ns rise of a 16-cell row at slow
-XON WWL drive_b VSS VSS sg13_hv_nmos w=4u l=0.6u $ about 0.2 ns fall of a 16-cell row at sf
+* level shifter, hold side: pulled down in idle
+XMN2 hold_foot select_n VSS VSS sg13_lv_nmos w=4u l=0.13u
+XCN2 hold_mid VDD hold_foot VSS sg13_hv_nmos w=10u l=0.6u
+XCP2 hold_mid VDD hold_top hold_top sg13_hv_pmos w=6u l=0.5u $ gate on VDD, hold_top idles a threshold above VDD
+XMP2 hold_top up_top VWW VWW sg13_hv_pmos w=0.7u l=1u $ its gate sits near VSS in a write, so XCN2 must overpower it at sf
+
+* output pmos gate
+* A leg of its own, pulled down through a pmos whose gate follows select_n like XCP1. It has no
+* feedback into the latch, so the fight with XGR at the start of a write never holds the shifter.
+XGR gate_up hold_top VWW VWW sg13_hv_pmos w=8u l=0.5u $ wide, its gate falls only to VDD plus a threshold at slow
+XGF gate_mid select_n gate_up gate_up sg13_hv_pmos w=6u l=0.5u $ own well, no body effect on the low level
+XGC gate_mid VDD gate_foot VSS sg13_hv_nmos w=16u l=0.6u $ must overpower XGR until hold_top has risen, sf
+XGN gate_foot select VSS VSS sg13_lv_nmos w=6u l=0.13u
+
+* power-up bias
+* With VDD below its range neither leg can pull down. This device, off once VDD is up, pulls
+* hold_top low so the shifter settles deselected and the output pmos stays off.
+XPB VSS VDD hold_top VWW sg13_hv_pmos w=0.3u l=4u $ leakage only in idle, a few uA during a write
+
+* output pull-up, cascoded so the off device never has VWW across its gate
+XOP pull gate_up VWW VWW sg13_hv_pmos w=6u l=0.5u $ 0.7 ns rise of a 16-cell row at slow
+XOC WWL VDD pull pull sg13_hv_pmos w=12u l=0.5u $ own well, pull idles near VDD plus a threshold
+
+* output pull-down, gates swing to VDD only
+XDC WWL VDD drop VSS sg13_hv_nmos w=20u l=0.6u $ 0.3 V of overdrive at sf sets the fall, 1.1 ns
+XDN drop select_n VSS VSS sg13_lv_nmos w=6u l=0.13u
+
+* word line held towards VSS while VDD is off
+XKP VSS VDD WWL WWL sg13_hv_pmos w=0.3u l=4u $ long, draws a few uA from a raised word line
 .ends wwl_driver
