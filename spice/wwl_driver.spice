@@ -32,8 +32,10 @@ XGC gate_mid VDD gate_foot VSS sg13_hv_nmos w=16u l=0.6u $ must overpower XGR un
 XGN gate_foot select VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * power-up bias
-* With VDD below its range neither leg can pull down. This device, off once VDD is up, pulls
-* hold_top low so the shifter settles deselected and the output pmos stays off.
+* With VDD below its range neither leg can pull down and both cascodes of the up side conduct. These
+* two, off once VDD is up, hold up_top at VWW and hold_top low, so the shifter settles deselected and
+* the output pmos stays off.
+XPU up_top VDD VWW VWW sg13_hv_pmos w=0.3u l=4u $ no current in idle, a few uA during a write
 XPB VSS VDD hold_top VWW sg13_hv_pmos w=0.3u l=4u $ leakage only in idle, a few uA during a write
 
 * output pull-up, cascoded so the off device never has VWW across its gate
