@@ -88,7 +88,7 @@ XWIRE15 wwl15 0 cparasitic c=8f
 save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(xtg.rwwl) v(vdd) v(vww) v(wwl_en) v(xwwl0.gate_up) v(xwwl0.hold_top) v(xwwl0.up_top)
 
 * VWW first, then VDD
-tran 10n 6u 0 10n
+tran 20n 6u 0 20n
 let wwl_max_vww_first_v = vecmax(v(xtg.rwwl))
 let level = vecmax(v(wwl0))
 if level > wwl_max_vww_first_v
@@ -163,7 +163,7 @@ wrdata vww_first.txt v(vdd) v(vww) v(wwl0) v(xtg.rwwl) v(wwl_en) v(xwwl0.gate_up
 * VDD first, then VWW
 alter @vdd[pwl] = [ 0 0 1u 0 3u $&supply_vdd 6u $&supply_vdd ]
 alter @vww[pwl] = [ 0 0 3u 0 5u $&supply_vww 6u $&supply_vww ]
-tran 10n 6u 0 10n
+tran 20n 6u 0 20n
 let wwl_max_vdd_first_v = vecmax(v(xtg.rwwl))
 let level = vecmax(v(wwl0))
 if level > wwl_max_vdd_first_v

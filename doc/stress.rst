@@ -1,0 +1,286 @@
+Word-line driver and device stress
+==================================
+
+Each row has one wwl_driver (spice/wwl_driver.spice), and the timing generator has a seventeenth as
+the replica word line. It shifts the core-level product of SEL and EN to a word line that swings
+from VSS to VWW (3.0 to 3.6 V), draws no static current, and holds every terminal pair of its
+thick-oxide devices within the kit's rating in idle, which is where a word line spends all but a
+few nanoseconds of every refresh interval.
+
+Ratings
+-------
+
+The process specification (SG13G2 Process Specification, sections 2.1 to 2.6) gives one voltage
+limit for each oxide, the largest VGS. It gives no VDS limit, only the drain breakdown voltage of
+each device, so VDS is printed and compared with the breakdown figure. The gate limit is applied to
+|VGD| as well, because the gate oxide over the drain sees it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Largest VGS
+     - Drain breakdown, least
+   * - sg13_lv_nmos, sg13_lv_pmos (sections 2.1, 2.2)
+     - 1.65 V at 125 C
+     - 2.0 V, 2.2 V
+   * - sg13_hv_nmos, L of 0.6 um or more (section 2.4)
+     - 3.3 V at 27 C
+     - 5.3 V
+   * - sg13_hv_pmos, L of 0.5 um or more (section 2.5)
+     - 3.3 V at 27 C
+     - 5.3 V
+
+Every thick-oxide device of the driver uses at least the rated length.
+
+Circuit
+-------
+
+The level shifter is a cross-coupled thick-oxide pmos pair over pmos cascodes and thick-oxide nmos
+cascodes, with core-oxide switches at the bottom. The nmos cascodes have their gates on VDD, so the
+switches never see more than VDD. On the side that is pulled down in idle (hold), the pmos cascode's
+gate is on VDD as well, so hold_top stops a threshold above VDD and the pmos driven from it sees at
+most VWW less VDD less a threshold. On the side that is pulled down during a write (up), the pmos
+cascode's gate follows select_n. That node falls to a threshold above VSS, but only while the row
+is selected, and gives the pair the drive to flip at the slow corner.
+
+The output pmos is driven from gate_up, a leg of its own with the same select_n-gated cascode and a
+wide pull-up from the idle-low node of the latch. The output pmos is cascoded by a pmos whose gate is
+on VDD, and the pull-down is a thick-oxide nmos with its gate on VDD over a core switch, so no output
+device has VWW across its gate while the word line is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Idle
+     - Selected (write)
+   * - up_top, gate_up
+     - VWW
+     - about 0.6 V (a pmos threshold)
+   * - hold_top
+     - 1.4 to 1.6 V (VDD plus a threshold, falling slowly by leakage)
+     - VWW
+   * - pull (between the output pmos and its cascode)
+     - about VDD plus a threshold
+     - VWW
+   * - WWL
+     - VSS
+     - VWW
+
+Two long pmos devices with their gates on VDD (XPU on up_top and XPB on hold_top) set the latch to
+its deselected state while VDD is below its range, and a third (XKP) holds the word line towards
+VSS. In idle they carry leakage only, and each draws a few microamperes during a write.
+
+Edges
+-----
+
+Figures from a hand run of the driver testbench (benches/wwl_driver_tb.sp, with its .nodeset line
+moved to the new node names in a copy under build/) with a row of 16 cells, 10 to 90 % of VWW for the
+edges and from EN at VDD/2 to the word line at VWW/2 for the delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise (ns)
+     - Fall (ns)
+     - EN to WWL up (ns)
+     - EN to WWL down (ns)
+     - Above VWW (mV)
+   * - tt
+     - 0.66
+     - 0.65
+     - 1.59
+     - 0.57
+     - 8.6
+   * - slow
+     - 0.71
+     - 1.47
+     - 2.08
+     - 1.43
+     - 7.5
+   * - fast
+     - 0.73
+     - 0.43
+     - 1.77
+     - 0.37
+     - 14.5
+   * - sf
+     - 0.45
+     - 1.02
+     - 3.02
+     - 1.08
+     - 5.7
+
+The previous driver, whose pmos pair and output nmos had VWW across their gates in idle, rose in
+0.29 ns and fell in 0.12 ns at the slow corner, and turned off 0.76 ns after EN. The pull-down now
+has only VDD on its gates, so the fall is two to eight times slower. The timing generator waits for
+the replica word line, so the cycle absorbs it: the access bench meets its rows at tt, slow, fast
+and sf, with a refresh cycle of 16.7 ns at slow against 18 ns.
+
+While the word line is high, the power-up devices draw 5.6 to 13.7 uA from VWW. In idle a driver
+draws 0.45 nA from VWW and 0.57 nA from VDD at tt, and 21 nA and 13 nA at fast.
+
+Stress in the column
+--------------------
+
+The stress bench (benches/stress.sp) runs the column rig (one column, its timing generator and two
+rows of drivers) from a supply ramp, writes a 0 into row 0 and a 1 into row 1, and reads both back.
+It saves every net of every thick-oxide device and of every thin-oxide device with a terminal on
+such a net (benches/stress_save.spice, typed out by ``scripts/stress.py --saves``). The post script
+flattens the run's own netlist, fails if any of those nets was not saved, and prints each device's
+largest |VGS|, |VGD| and |VDS| at five settled instants between cycles (static) and over the run from
+60 ns (transient). The write devices of the cells and the replica row's gate load are reported
+apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - fast (3.6 V, 1.32 V, 85 C)
+     - sf (3.6 V, 1.08 V, 0 C)
+   * - static thick-oxide \|VGS\| (V)
+     - 3.3
+     - 2.28
+     - 2.52
+   * - static thick-oxide \|VGD\| (V)
+     - 3.3
+     - 2.28
+     - 2.52
+   * - static thick-oxide \|VDS\| (V)
+     - 5.3 (breakdown)
+     - 2.76
+     - 3.10
+   * - thin-oxide devices on thick-oxide nets, any pair, transient (V)
+     - 1.65
+     - 1.60
+     - 1.31
+   * - word line above VWW (mV)
+     - 20
+     - 16.9
+     - 8.7
+   * - write device \|VGS\| or \|VGD\|, transient (V)
+     - stated below
+     - 3.62
+     - 3.61
+   * - driver gate, transient (V)
+     - stated below
+     - 3.40
+     - 3.52
+
+The largest static |VGS| is that of the gate_up leg's select_n-gated cascode (XGF), whose gate is on
+VDD and whose source is at VWW in idle. The thin-oxide figure at fast is the input of the buffer
+behind the timing generator's replica word-line detector.
+
+Transient stress
+----------------
+
+The write rail forces one exception: during a write of 0 the write device's gate is at VWW and its
+source at VSS, 3.6 V at fast and sf. The word line is above 3.3 V for 1.4 ns (fast) to 2.5 ns (sf) of
+each write. With one refresh of each row every 40 us this is a duty cycle of 3.4e-5 to 6.3e-5. A
+host that writes the same row in every 20 ns access cycle raises it to about 0.125, so the ratio of
+writes to refreshes sets the stress, and the datasheet gives both figures.
+
+The driver adds two transient items of its own, both at the start of a write, before the nodes
+under the select_n-gated cascodes (XCP1, XGF) have fallen: up to 3.52 V on XGF and 3.35 V on XCP1 at
+sf, for about 0.2 ns. The timing generator's replica detector (XMLN, XMLP) and the replica row's gate
+load see VWW across their gates while the replica word line is high, as the cells' write devices do.
+While the word line is high, the off output nmos cascode and the gate_up leg's nmos cascode see up to
+3.5 V of VDS, within the breakdown figure.
+
+Power-up
+--------
+
+The power-up bench (benches/powerup.sp) holds the 16 rows of drivers, each with its 16 write-device
+gates and 8 fF of wire, and the timing generator with its replica, with every row select, GO, RD and
+WR low through kit buffers. It ramps VWW over 2 us with VDD at 0 V, then VDD over 2 us, and then the
+reverse order, and prints the highest word line over both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VWW first (V)
+     - VDD first (V)
+   * - tt
+     - 0.255
+     - 0.146
+   * - slow
+     - 0.234
+     - 0.177
+   * - fast
+     - 0.296
+     - 0.090
+   * - sf
+     - 0.284
+     - 0.170
+   * - fs
+     - 0.233
+     - 0.100
+
+The limit is 0.3 V. With VDD at 0 V the word line is held only by XKP against the leakage of the
+off output pmos, so it drifts to about a pmos threshold less the subthreshold swing. An operating
+point of one driver at fast with VDD at 0 V and VWW at 3.6 V gives 0.29 V. During the VDD ramp the
+word line is lifted by the gate overlap of the devices whose gates are on VDD, until the pull-down
+conducts near 0.5 V of VDD. VDD first is the preferred order. With VWW first, VDD should follow
+within a few microseconds, because the fast corner leaves only 10 mV of margin.
+
+VREF
+----
+
+The VREF bench (benches/vref.sp) reads an all-0 row and then an all-1 row of the whole core, with
+VREF at 0.3 V through 1 kohm and the 3 pF of MIM decoupling spread over the columns. It prints the
+largest excursion of VREF from its level at the GO edge, up to 0.5 ns after the sense instant, and
+the bits read wrong.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF movement (mV)
+     - At the sense instant, all-0 and all-1 rows (mV)
+     - Bits wrong
+   * - tt
+     - 9.3
+     - -0.13, -0.16
+     - 0
+   * - slow
+     - 5.9
+     - 0.12, 0.02
+     - 0
+   * - fast
+     - 13.4
+     - -0.54, -0.53
+     - 0
+   * - sf
+     - 7.8
+     - 0.04, 0.00
+     - 0
+   * - fs
+     - 7.5
+     - -0.24, -0.27
+     - 0
+
+The limit is 15 mV. The movement is the sixteen amplifiers' kickback, 0.1 to 0.2 ns after SAE rises, while their latches
+are deciding. Up to the sense instant VREF moves by less than 0.6 mV.
+
+Benches and CPU time
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - CPU each (s)
+   * - stress
+     - fast, sf
+     - 55 (sf) and 64 (fast)
+   * - powerup
+     - every corner
+     - 20 to 23 at fast and tt (maximum step 20 ns), 29 to 41 at every corner with 10 ns
+   * - vref
+     - every corner
+     - 108 to 127
