@@ -208,8 +208,8 @@ reverse order, and prints the highest word line over both runs.
      - 0.255
      - 0.146
    * - slow
-     - 0.234
-     - 0.177
+     - 0.233
+     - 0.176
    * - fast
      - 0.296
      - 0.090
@@ -217,15 +217,18 @@ reverse order, and prints the highest word line over both runs.
      - 0.284
      - 0.170
    * - fs
-     - 0.233
+     - 0.232
      - 0.100
 
-The limit is 0.3 V. With VDD at 0 V the word line is held only by XKP against the leakage of the
-off output pmos, so it drifts to about a pmos threshold less the subthreshold swing. An operating
-point of one driver at fast with VDD at 0 V and VWW at 3.6 V gives 0.29 V. During the VDD ramp the
-word line is lifted by the gate overlap of the devices whose gates are on VDD, until the pull-down
-conducts near 0.5 V of VDD. VDD first is the preferred order. With VWW first, VDD should follow
-within a few microseconds, because the fast corner leaves only 10 mV of margin.
+The limit is 0.3 V. While VWW ramps with VDD at 0 V the word line rises to about 0.2 V at fast,
+by leakage and coupling from VWW (not separated here), and the VDD ramp then lifts it by up to 0.1 V,
+which matches the gate overlap of the devices whose gates are on VDD, until the pull-down conducts
+near 0.5 V of VDD. Held long with VDD at 0 V, the word line settles where
+XKP, which conducts only in subthreshold below a threshold, sinks the leakage of the off output
+pmos: an operating point of one driver at fast with VDD at 0 V and VWW at 3.6 V gives 0.29 V. A
+hand run of this bench at fast that starts from that operating point and then ramps VDD gives
+0.40 V, above the 0.3 V row. VDD must therefore come up
+first, or within a few microseconds of VWW. With VDD first the highest word line is 0.176 V.
 
 VREF
 ----
@@ -280,7 +283,7 @@ Benches and CPU time
      - 55 (sf) and 64 (fast)
    * - powerup
      - every corner
-     - 20 to 23 at fast and tt (maximum step 20 ns), 29 to 41 at every corner with 10 ns
+     - 16 to 23, 93 for all five
    * - vref
      - every corner
-     - 108 to 127
+     - 108 to 129

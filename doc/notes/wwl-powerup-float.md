@@ -16,3 +16,9 @@ line to VWW. At tt the leakages happened to favour the deselected state.
 A second long pmos (0.3 by 4 um) with its gate on VDD holds up_top at VWW while VDD is low. In idle
 its source and drain are both at VWW, so it draws no current, and during a write it draws a few
 microamperes. The worst word line of the power-up bench is now 0.23 to 0.30 V at every corner.
+
+A keeper from the word line to VDD with its gate and well on hold_top was tried for a lower level
+with VDD off (0.19 V against 0.40 V in the case below), and dropped. In idle the leakage of the three
+wells on hold_top pulls that node below VDD, the keeper then conducts from VDD into the held-low word
+line, and a driver drew 1.6 uA from VDD at tt. With VWW held up long before VDD ramps, the word line
+at fast reaches 0.40 V during the VDD ramp, so VDD first is the stated supply order.
