@@ -7,7 +7,7 @@ HILGEM power-up: the row-driver set and the timing generator with VWW first and 
 vdd vdd 0 pwl(0 0 3u 0 5u {vdd} 6u {vdd})
 vww vww 0 pwl(0 0 1u 0 3u {vww} 6u {vww})
 
-* reset state: row selects, go, rd and wr held low through kit buffers
+* reset state, every row select and GO, RD and WR held low through kit buffers
 vlow low 0 0
 rlow low low_in 1k
 XBGO go low_in vdd 0 sg13g2_buf_2

@@ -11,7 +11,8 @@ vww VWW 0 pwl(0 0 5n 0 25n {vww})
 vref refsrc 0 pwl(0 0 5n 0 25n 0.3)
 rref refsrc VREF 1k
 
-* read row 0 from 45 ns and row 1 from 75 ns; go is held 20 ns, past done at slow
+* read row 0 from 45 ns and row 1 from 75 ns
+* GO is held for 20 ns, past DONE at slow, because no logic clears it here
 vgo go_src 0 pwl(0 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0 75n 0 75.1n {vdd} 95n {vdd} 95.1n 0)
 vrd rd_src 0 pwl(0 0 40n 0 40.1n {vdd})
 vrow0 row0_src 0 pwl(0 0 40n 0 40.1n {vdd} 70n {vdd} 70.1n 0)
