@@ -171,7 +171,9 @@ apart.
      - 3.52
 
 The largest static |VGS| is that of the gate_up leg's select_n-gated cascode (XGF), whose gate is on
-VDD and whose source is at VWW in idle. The thin-oxide figure at fast is the input of the buffer
+VDD and whose source is at VWW in idle. After a long idle, leakage moves hold_top to its operating
+point (1.17 V at fast, 1.07 V at sf), and the largest |VGS| or |VGD| of one driver there is 2.43 V
+(fast) and 2.53 V (sf), on XMP1, from a hand run of its operating point. The thin-oxide figure at fast is the input of the buffer
 behind the timing generator's replica word-line detector.
 
 Transient stress
