@@ -181,8 +181,8 @@ Transient stress
 
 The write rail forces one exception: during a write of 0 the write device's gate is at VWW and its
 source at VSS, 3.6 V at fast and sf. The word line is above 3.3 V for 1.4 ns (fast) to 2.5 ns (sf) of
-each write. With one refresh of each row every 40 us this is a duty cycle of 3.4e-5 to 6.3e-5. A
-host that writes the same row in every 20 ns access cycle raises it to about 0.125, so the ratio of
+each write. With one refresh of each row every 40 us this is a duty cycle of 3.4e-5 to 6.1e-5. A
+host that writes the same row in every 20 ns access cycle raises it to about 0.12, so the ratio of
 writes to refreshes sets the stress, and the datasheet gives both figures.
 
 The driver adds two transient items of its own, both at the start of a write, before the nodes
