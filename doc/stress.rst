@@ -59,7 +59,7 @@ device has VWW across its gate while the word line is low.
      - VWW
      - about 0.6 V (a pmos threshold)
    * - hold_top
-     - 1.4 to 1.6 V (VDD plus a threshold, falling slowly by leakage)
+     - 1.4 to 1.6 V after a cycle (VDD plus a threshold), falling by leakage to 1.1 to 1.2 V
      - VWW
    * - pull (between the output pmos and its cascode)
      - about VDD plus a threshold
@@ -173,17 +173,17 @@ apart.
 The largest static |VGS| is that of the gate_up leg's select_n-gated cascode (XGF), whose gate is on
 VDD and whose source is at VWW in idle. After a long idle, leakage moves hold_top to its operating
 point (1.17 V at fast, 1.07 V at sf), and the largest |VGS| or |VGD| of one driver there is 2.43 V
-(fast) and 2.53 V (sf), on XMP1, from a hand run of its operating point. The thin-oxide figure at fast is the input of the buffer
-behind the timing generator's replica word-line detector.
+(fast) and 2.53 V (sf), on XMP1, from a hand run of its operating point. The thin-oxide figure at
+fast is the input of the buffer behind the timing generator's replica word-line detector.
 
 Transient stress
 ----------------
 
 The write rail forces one exception: during a write of 0 the write device's gate is at VWW and its
-source at VSS, 3.6 V at fast and sf. The word line is above 3.3 V for 1.4 ns (fast) to 2.5 ns (sf) of
-each write. With one refresh of each row every 40 us this is a duty cycle of 3.4e-5 to 6.1e-5. A
+source at VSS, 3.6 V at fast and sf. The word line is above 3.3 V for 1.3 to 1.4 ns (fast) and 2.4 ns (sf)
+of each write. With one refresh of each row every 40 us this is a duty cycle of 3.4e-5 to 6.1e-5. A
 host that writes the same row in every 20 ns access cycle raises it to about 0.12, so the ratio of
-writes to refreshes sets the stress, and the datasheet gives both figures.
+writes to refreshes sets the stress.
 
 The driver adds two transient items of its own, both at the start of a write, before the nodes
 under the select_n-gated cascodes (XCP1, XGF) have fallen: up to 3.52 V on XGF and 3.35 V on XCP1 at
