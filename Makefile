@@ -1,5 +1,5 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
-GENERATED := spice/gc_column.spice spice/gc_column_est.spice spice/hilgem_core.spice spice/hilgem.spice benches/checkerboard_ic.spice benches/latch_ic_core.spice benches/latch_ic_macro.spice
+GENERATED := spice/gc_column.spice spice/gc_column_est.spice spice/hilgem_core.spice spice/hilgem.spice benches/checkerboard_ic.spice benches/latch_ic_function.spice benches/power_macro.spice
 
 include synth/synth.mk
 include layout/layout.mk

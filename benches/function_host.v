@@ -20,9 +20,16 @@ module function_host (
     integer    pass;
     integer    r;
 
+`ifdef SOLID_ROWS
+    // every row 0 in the first pass, every row 1 in the second
+    function [15:0] pattern(input [3:0] address, input inverted);
+        pattern = inverted ? 16'hFFFF : 16'h0000;
+    endfunction
+`else
     function [15:0] pattern(input [3:0] address, input inverted);
         pattern = (address[0] ^ inverted) ? 16'hAAAA : 16'h5555;
     endfunction
+`endif
 
     function [4:0] ones(input [15:0] value);
         integer i;

@@ -2,7 +2,10 @@
 
 * icarus runs only once in an ngspice process, so the host and hilgem_ctrl share one
 * d_cosim instance. signoff replaces $ROOT with the project root.
-.model function_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/function_logic.vvp"] delay=20p
+* The output delay, about a gate path, is held above the bench's 0.25 ns step limit. A shorter one
+* makes d_cosim cut the analog step back to each output, and when that cut step fails Icarus
+* cannot step back ('time reversal').
+.model function_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/function_logic.vvp"] delay=300p
 
 * in_low equals in_high, because an unknown band between them reaches icarus as two edges
 .model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

@@ -2,9 +2,9 @@ HILGEM design review
 ====================
 
 The plan was reviewed before design by reviewers who had no part in it, and a second review of the
-plan added the cases C1 to C4. Each line gives the failing case, its severity, the fix and the test
-or run that covers it. A fix that is not built yet is marked so, and its row stands in
-signoff/pending.
+plan added the cases C1 to C4. The first landing was then read and simulated (R10 to R20). Each line
+gives the failing case, its severity, the fix and the test or run that covers it. A fix that is not
+built yet is marked so, and its row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -99,6 +99,81 @@ signoff/pending.
      - The extracted column is never put back among schematic columns, so a bitline heavier than
        the replica's is not seen.
      - breaks function after layout
-     - Once the column is drawn, one of the sixteen columns in the function bench is its
-       extracted netlist, at every corner.
-     - not built yet (pending)
+     - Column 0 of the core is the drawn gc_column, simulated as its extracted netlist; the other
+       fifteen are gc_column_est, the same schematic with estimated bitline wires.
+     - function bench at every corner (row function)
+   * - R10
+     - A third of the transistor runs stop with 'timestep too small', and other data patterns stop
+       the function bench at tt: after a quiet stretch the step control takes one long step into a
+       switching event and the solution goes to NaN.
+     - blocks every corner and mismatch row
+     - The function bench starts at full supply with the column latches set and holds its step
+       to 0.25 ns; the column benches start at full supply with breakpoints through each cycle;
+       the power bench has breakpoints through its supply ramp and its refresh.
+     - every run of the sign-off configuration finishes; the function bench with every row 0 and
+       then every row 1 (make function-solid, outside CI)
+   * - R11
+     - fs, a stored 0 read 70 mV above VREF: the predischarge returns 0.67 ns after SAE, before
+       the latch has resolved, and flips it.
+     - breaks margin near the trip point
+     - The predischarge and the read word line are held until three delay cells after the far end
+       of SAE, which covers a 40 mV decision at slow.
+     - sense-window bench at slow and fs (row sense_window); the planted circuit fault
+       predischarge_early takes the release from the first delay cell and must fail it
+   * - R12
+     - sf and fast, VWW 3.6 V: idle word-line drivers hold VWW across thick-oxide gates, and the
+       word line overshoots VWW by up to 79 mV.
+     - reliability
+     - Cascoded level shifter and output stage, the pull-down's gate on VDD only (Thick-oxide
+       stress). The write device's gate during a write of 0 is the one stated exception.
+     - stress bench at fast and sf (rows stress_thick_vgs, stress_thick_vgd, stress_thin,
+       wwl_overshoot)
+   * - R13
+     - The column rig carried a third of the array's SAE and RWL_EN loads, and the replica's read
+       word line one read device.
+     - optimistic access and margin
+     - The rig carries the array's loads on every control net and word line; the replica word line
+       carries a row's fifteen other read-device sources and its wire.
+     - access bench on the loaded rig; power bench and access bench print the bitline of a stored
+       0 and 1 at the sense instant
+   * - R14
+     - Any supply ramp: with VDD low every level shifter sits half-way and every write word line
+       follows VWW.
+     - corrupts data at power-up
+     - Long thick-oxide PMOS devices gated by VDD hold each shifter deselected and its word line
+       low while VDD is off. VDD is ramped first (datasheet supply order).
+     - power-up bench, VWW first and VDD first (row powerup_wwl); the power bench checks that its
+       refreshed row holds the checkerboard before and after (row power_checkerboard)
+   * - R15
+     - fast: the replica word line's detector output is kicked 0.45 V past the rails onto a
+       thin-oxide gate.
+     - thin-oxide overstress
+     - Cascodes with their gates on the rails between the detector's devices and its output.
+     - stress bench, thin-oxide devices on nets of thick-oxide ones (row stress_thin)
+   * - R16
+     - SLEEP lowered and raised again while READY is low loses refreshes with CLK stopped.
+     - silent data loss
+     - not built yet: a mode-change handshake, reviewed before it is built (pending)
+     - logic bench, not built yet
+   * - R17
+     - READY high with CLK stopped in SLEEP; an access at restart collides with a sleep refresh.
+     - silent data loss
+     - not built yet: an interlock between access and refresh (pending)
+     - logic bench core model, not built yet
+   * - R18
+     - GO to DONE of 19.65 ns or more drops the next cycle without a sign.
+     - silent data loss
+     - not built yet: a late cycle delays the next one (pending)
+     - logic bench sweep of GO to DONE, not built yet
+   * - R19
+     - Margin and retention printed as bounds.
+     - the model can't be fitted
+     - Both trip points are found as crossings by a search in one transient; retention is found by
+       reads at the margin limit and refined.
+     - margin and retention rows print values at their corners
+   * - R20
+     - Refresh energy 9.1 pJ a row, more than twice what a refresh needs.
+     - 7 % margin on the 4 uW row
+     - The power bench prints the refresh energy by block from current probes on every block's
+       supplies; the parts add up to the total.
+     - power bench at tt (row retention_power and its parts)

@@ -31,9 +31,8 @@ def column(name="gc_column", wires=False):
     return lines
 
 
-def core():
-    lines = [HEAD, f".subckt hilgem_core {bus('ROW', ROWS)} GO RD WR {bus('DC', COLUMNS)} {bus('QC', COLUMNS)} DONE VREF VDD VWW VSS", "",
-             "XTG GO RD WR PRE RWL_EN SAE WWL_EN WEN DONE VDD VWW VSS timing_gen", "", "* row drivers"]
+def core_body():
+    lines = ["XTG GO RD WR PRE RWL_EN SAE WWL_EN WEN DONE VDD VWW VSS timing_gen", "", "* row drivers"]
     for row in ROWS:
         lines += [f"XWWL{row} ROW{row} WWL_EN WWL{row} VDD VWW VSS wwl_driver",
                   f"XRWL{row} ROW{row} RWL_EN RWL{row} VDD VSS rwl_driver"]
@@ -46,23 +45,43 @@ def core():
     for index in COLUMNS:
         cell = "gc_column" if index == 0 else "gc_column_est"
         lines.append(f"XCOL{index} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN DC{index} QC{index} VREF VDD VSS {cell}")
-    lines.append(".ends hilgem_core")
     return lines
 
 
-def top():
-    pins = f"CLK RST_N CE WE {bus('A', range(4))} {bus('D', COLUMNS)} REFCLK SLEEP {bus('Q', COLUMNS)} READY VREF VDD VWW VSS"
+def core():
+    ports = f"{bus('ROW', ROWS)} GO RD WR {bus('DC', COLUMNS)} {bus('QC', COLUMNS)} DONE VREF VDD VWW VSS"
+    return [HEAD, f".subckt hilgem_core {ports}", ""] + core_body() + [".ends hilgem_core"]
+
+
+def top_body(core_lines, inputs=None):
     logic = f"{bus('LROW', ROWS)} LGO LRD LWR {bus('LDC', COLUMNS)}"
-    lines = [HEAD, f".subckt hilgem {pins}", "",
-             "* control logic, the synthesised netlist of rtl/hilgem_ctrl.sv",
-             f"XCTRL CLK RST_N CE WE {bus('A', range(4))} {bus('D', COLUMNS)} REFCLK SLEEP {bus('QC', COLUMNS)} DONE READY "
+    lines = ["* control logic, the synthesised netlist of rtl/hilgem_ctrl.sv",
+             f"XCTRL CLK RST_N CE WE {inputs or bus('A', range(4)) + ' ' + bus('D', COLUMNS)} REFCLK SLEEP {bus('QC', COLUMNS)} DONE READY "
              f"{bus('Q', COLUMNS)} {logic} VDD VSS hilgem_ctrl", "", "* drivers into the core"]
     lines += [f"XBROW{row} ROW{row} LROW{row} VDD VSS sg13g2_buf_2" for row in ROWS]
     lines += [f"XB{net} {net} L{net} VDD VSS sg13g2_buf_2" for net in ("GO", "RD", "WR")]
     lines += [f"XBDC{index} DC{index} LDC{index} VDD VSS sg13g2_buf_1" for index in COLUMNS]
-    lines += ["", f"XCORE {bus('ROW', ROWS)} GO RD WR {bus('DC', COLUMNS)} {bus('QC', COLUMNS)} DONE VREF VDD VWW VSS hilgem_core",
-              ".ends hilgem"]
-    return lines
+    return lines + [""] + core_lines
+
+
+def top():
+    pins = f"CLK RST_N CE WE {bus('A', range(4))} {bus('D', COLUMNS)} REFCLK SLEEP {bus('Q', COLUMNS)} READY VREF VDD VWW VSS"
+    core_call = f"XCORE {bus('ROW', ROWS)} GO RD WR {bus('DC', COLUMNS)} {bus('QC', COLUMNS)} DONE VREF VDD VWW VSS hilgem_core"
+    return [HEAD, f".subckt hilgem {pins}", ""] + top_body([core_call]) + [".ends hilgem"]
+
+
+def flat_macro():
+    lines = [HEAD.replace("; edit", ", the macro without its two levels of hierarchy for the power bench, "
+                          "so that each block's supply pins can be probed; address and data are tied low; edit")]
+    body = top_body(core_body(), inputs=" ".join(["VSS"] * 20))
+    probes = ["", "* supply currents by block, as name:vdd#branch and name:vww#branch"]
+    for line in body:
+        fields = line.split()
+        if not fields or not fields[0].startswith("X") or fields[-1] == "cparasitic" or "=" in fields[-1]:
+            continue
+        nodes = fields[1:-1]
+        probes += [f".probe i({fields[0]},{nodes.index(rail) + 1})" for rail in ("VDD", "VWW") if rail in nodes]
+    return lines + body + probes
 
 
 def checkerboard():
@@ -70,11 +89,11 @@ def checkerboard():
     for index in COLUMNS:
         for row in ROWS:
             level = "{vdd-0.15}" if (row + index) % 2 else "0"
-            lines.append(f".ic v(xmacro.xcore.xcol{index}.xc{row}.sn)={level}")
+            lines.append(f".ic v(xcol{index}.xc{row}.sn)={level}")
     return lines
 
 
-def latches(top, core):
+def latches(top="", core="xcore."):
     lines = [HEAD.replace("; edit", ", column latches at the start for benches that begin at full supply; edit")]
     for index in COLUMNS:
         lines += [f".ic v({top}qc{index})=0", f".ic v({core}xcol{index}.zero)={{vdd}}"]
@@ -87,8 +106,8 @@ def main(circuits, benches):
     for name, lines in netlists:
         (pathlib.Path(circuits) / f"{name}.spice").write_text("\n".join(lines) + "\n")
     (pathlib.Path(benches) / "checkerboard_ic.spice").write_text("\n".join(checkerboard()) + "\n")
-    (pathlib.Path(benches) / "latch_ic_core.spice").write_text("\n".join(latches("", "xcore.")) + "\n")
-    (pathlib.Path(benches) / "latch_ic_macro.spice").write_text("\n".join(latches("xmacro.", "xmacro.xcore.")) + "\n")
+    (pathlib.Path(benches) / "power_macro.spice").write_text("\n".join(flat_macro()) + "\n")
+    (pathlib.Path(benches) / "latch_ic_function.spice").write_text("\n".join(latches()) + "\n")
 
 
 if __name__ == "__main__":

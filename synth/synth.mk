@@ -2,7 +2,7 @@ LOGIC_RTL := rtl/synchronizer.sv rtl/row_decoder.sv rtl/refresh_sequencer.sv rtl
 SYNTH_LIBERTY ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: synth cosim logic-test
+.PHONY: synth cosim logic-test function-solid
 
 synth: build/synth/hilgem_ctrl.spice
 
@@ -41,3 +41,10 @@ logic-test: build/logic/logic_only_tb.vvp
 build/logic/logic_only_tb.vvp: tests/logic/logic_only_tb.sv tests/logic/logic_only_core.sv $(LOGIC_RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s logic_only_tb $^
+
+# the function bench with every row 0 and then every row 1, outside CI; the solid host is built in
+# place of the checkerboard one for the run and the checkerboard host is rebuilt after it
+function-solid: build
+	iverilog -g2012 -DSOLID_ROWS -o build/cosim/function_logic.vvp -s function_logic benches/function_logic.v benches/function_host.v $(LOGIC_RTL)
+	signoff sim signoff/hilgem.toml function --corner tt --out build/runs/function_solid_tt; \
+	    status=$$?; touch benches/function_host.v; $(MAKE) -s cosim; exit $$status
