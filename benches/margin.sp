@@ -1,26 +1,24 @@
 HILGEM read margin 40 us after a write, one column with its timing generator
 .param vdd=1.2 vww=3.3
-* reltol above 5e-4 stops at 'timestep too small' during the supply ramp
-.option abstol=1e-15 gmin=1e-15 reltol=5e-4
+.option abstol=1e-15 gmin=1e-15
 
-* supplies ramp up from zero, so the operating point is the trivial one at power-off
-vdd vdd 0 pwl(0 0 10n 0 30n {vdd})
-vww vww 0 pwl(0 0 10n 0 30n {vww})
+vdd vdd 0 {vdd}
+vww vww 0 {vww}
 * the macro's 1 kohm vref source seen by one column's 1/16 share of the decoupling
 vref refsrc step 0.3
 vstep step 0 pwl(0 0 1n 0)
 rref refsrc vref 16k
 
 * schedule sources, rewritten by the control block
-vrstn rstn 0 pwl(0 0 60n 0 60.1n {vdd})
-vstart start 0 pwl(0 0 1n 0)
+vgo go 0 pwl(0 0 1n 0)
 vrd rd 0 pwl(0 0 1n 0)
 vwr wr 0 pwl(0 0 1n 0)
 vd d 0 pwl(0 0 1n 0)
 vsel0 sel0 0 pwl(0 0 1n 0)
 vsel1 sel1 0 pwl(0 0 1n 0)
-xrig start rd wr d sel0 sel1 q done rwl0 vref vdd vww 0 rstn column_rig
-xlr0 rwl0 0 cparasitic c=20f
+vgrid grid 0 pwl(0 0 1n 0)
+rgrid grid 0 1g
+xrig go rd wr d sel0 sel1 q done vref vdd vww 0 column_rig
 
 .include column_rig.spice
 .include ../spice/gc_column.spice
@@ -29,106 +27,193 @@ xlr0 rwl0 0 cparasitic c=20f
 .csparam supply={vdd}
 
 .control
-let slot = 60n
+let slot = 50n
+let go_delay = 20n
+let go_width = 25n
+let fine_step = 0.2n
+let fine_span = 8n
+let grid_step = 0.5n
+let grid_span = 25n
 let hold = 40u
+let resolution = 20m
+let nominal = 0.3
+let most = 16
+let half = 0.5*supply
 
-* row 0 holds a 0 and row 1 a 1, each read again with vref stepped toward its failure
-compose offsets values 0 0.06 0.08 0.1 0.14 0.2
-let steps = length(offsets)
-let slots = 2 + 2*steps
-let slot_time = vector(slots)
+* Slot 0 writes a 0 to row 0 and slot 1 a 1 to row 1, the rest are reads whose row and vref the
+* search sets. The write of the 1 disturbs the 0 through the write bitline. A bitline held at VDD
+* for the whole hold would raise the 0 by a further 6 mV at fast (doc/notes/zero-level.md).
+let slots = 2 + most
+let slot_time = vector(slots)*slot + 5n + hold - slot
+let slot_time[0] = 5n
+let slot_time[1] = 5n + slot
 let slot_sel0 = vector(slots)*0
 let slot_sel1 = vector(slots)*0
-let slot_rd = vector(slots)*0
+let slot_rd = vector(slots)*0 + supply
 let slot_wr = vector(slots)*0
 let slot_d = vector(slots)*0
 let slot_step = vector(slots)*0
-let stored = vector(slots)*0
-let slot_time[0] = 100n
+let slot_stored = vector(slots)*0 - 1
 let slot_sel0[0] = supply
+let slot_rd[0] = 0
 let slot_wr[0] = supply
-let slot_time[1] = 100n + slot
 let slot_sel1[1] = supply
+let slot_rd[1] = 0
 let slot_wr[1] = supply
 let slot_d[1] = supply
-let index = 0
-while index < steps
-  let zero = 2 + 2*index
-  let one = zero + 1
-  let slot_time[zero] = slot_time[1] + hold + 2*index*slot
-  let slot_time[one] = slot_time[zero] + slot
-  let slot_sel0[zero] = supply
-  let slot_sel1[one] = supply
-  let slot_rd[zero] = supply
-  let slot_rd[one] = supply
-  let slot_step[zero] = offsets[index]
-  let slot_step[one] = -offsets[index]
-  let stored[one] = 1
-  let index = index + 1
-end
 
-* every level starts at 0 and changes at the start of a slot with 100 ps edges; start rises 25 ns in
-foreach signal sel0 sel1 rd wr d step
-  let levels = slot_$signal
-  let wave = vector(4*slots + 2)*0
-  let index = 0
-  while index < slots
-    let wave[2 + 4*index] = slot_time[index]
-    let previous = 0
-    if index > 0
-      let previous = levels[index - 1]
-    end
-    let wave[3 + 4*index] = previous
-    let wave[4 + 4*index] = slot_time[index] + 100p
-    let wave[5 + 4*index] = levels[index]
-    let index = index + 1
-  end
-  alter @v{$signal}[pwl] = wave
-end
-let wave = vector(8*slots + 2)*0
-let index = 0
-while index < slots
-  let wave[2 + 8*index] = slot_time[index] + 25n
-  let wave[4 + 8*index] = slot_time[index] + 25.1n
-  let wave[5 + 8*index] = supply
-  let wave[6 + 8*index] = slot_time[index] + 45n
-  let wave[7 + 8*index] = supply
-  let wave[8 + 8*index] = slot_time[index] + 45.1n
-  let index = index + 1
-end
-alter @vstart[pwl] = wave
+* search state by stored value: a 0 fails as vref rises, a 1 as it falls
+let fail_side = 1 - 2*vector(2)
+let reads = vector(2)*0
+let found = vector(2)*0
+let guess = vector(2)*0
+let anchor = vector(2)*0
+let anchor_correct = vector(2)*0
+let stride = vector(2)*0
+let lower = vector(2)*0
+let upper = vector(2)*0
+let bracketed = vector(2)*0
+let trial = vector(2)*0
 
-* holds need no fine step: the sources' corners and the error control set it around edges
-let stop = slot_time[slots - 1] + slot
-tran 10p $&stop 0 0.5u
+* the first read is the 0 at nominal vref
+let slot_sel0[2] = supply
+let slot_stored[2] = 0
+.include slots.ctl
 
-* each read's data 30 ns after start, with the programmed vref
-echo "stored vref q" > reads.txt
-let index = 2
-while index < slots
-  let at_time = slot_time[index] + 55n
-  let q_read = -1000
-  meas tran q_read find v(q) at=at_time
-  if q_read < -999
-    echo "no read at $&at_time s" > reads.txt
+echo "stored vref q rbl sn" > reads.txt
+let next = 3
+let stop_at = slot_time[next] - 1n
+stop when time = $&stop_at
+let tstop = slot_time[slots - 1] + slot
+tran 10p $&tstop 0 1u
+
+let finished = 0
+while finished = 0
+  * the read that has just ended
+  let current = next - 1
+  let stored = slot_stored[current]
+  let begin = slot_time[current]
+  let level = nominal + slot_step[current]
+  let sense = -1
+  meas tran sense when v(xrig.sae)=half rise=1 from=$&begin
+  if sense lt begin
+    echo "error: no sense enable in the read at $&begin s"
     quit 1
   end
-  let bit = stored[index]
-  let level = 0.3 + slot_step[index]
-  echo "$&bit $&level $&q_read" >> reads.txt
-  let index = index + 1
+  let settled = begin + go_delay + go_width - 1n
+  let q_read = -1
+  let out_p = -1
+  let out_n = -1
+  let rbl = -1
+  meas tran q_read find v(q) at=$&settled
+  meas tran out_p find v(xrig.xcol.xsa.out_p) at=$&settled
+  meas tran out_n find v(xrig.xcol.xsa.out_n) at=$&settled
+  meas tran rbl find v(xrig.xcol.rbl) at=$&sense
+  let sn = 10
+  if stored = 0
+    meas tran sn find v(xrig.xcol.xc0.sn) at=$&begin
+  else
+    meas tran sn find v(xrig.xcol.xc1.sn) at=$&begin
+  end
+  if abs(out_p - out_n) lt half
+    echo "error: the latch had not decided at $&settled s"
+    quit 1
+  end
+  echo "$&stored $&level $&q_read $&rbl $&sn" >> reads.txt
+
+  * hunt from next to the bitline level at the sense instant, then halve the bracket
+  let side = fail_side[stored]
+  let bit = q_read gt half
+  let correct = 0
+  if bit = stored
+    let correct = 1
+  end
+  let reads[stored] = reads[stored] + 1
+  if reads[stored] = 1
+    let guess[stored] = rbl
+    let trial[stored] = rbl + side*resolution/2
+  else
+    if bracketed[stored]
+      if correct = anchor_correct[stored]
+        let lower[stored] = level
+      else
+        let upper[stored] = level
+      end
+    else
+      if reads[stored] gt 2
+        if correct ne anchor_correct[stored]
+          let bracketed[stored] = 1
+          let lower[stored] = anchor[stored]
+          let upper[stored] = level
+        end
+      end
+      if bracketed[stored] = 0
+        let anchor[stored] = level
+        let anchor_correct[stored] = correct
+        let direction = side
+        if correct = 0
+          let direction = -side
+        end
+        let stride[stored] = resolution*2^(reads[stored] - 1)
+        let trial[stored] = level + direction*stride[stored]
+      end
+    end
+    if bracketed[stored]
+      if abs(upper[stored] - lower[stored]) le resolution + 1u
+        let found[stored] = 1
+      end
+      let trial[stored] = (lower[stored] + upper[stored])/2
+    end
+  end
+
+  * next read: the other stored value unless its search is over
+  let pick = 1 - stored
+  if found[pick]
+    let pick = stored
+  end
+  if found[0] & found[1]
+    let finished = 1
+  else
+    if next ge slots
+      echo "error: no crossing within $&most reads"
+      quit 1
+    end
+    let slot_sel0[next] = 0
+    let slot_sel1[next] = 0
+    if pick = 0
+      let slot_sel0[next] = supply
+    else
+      let slot_sel1[next] = supply
+    end
+    let slot_stored[next] = pick
+    let slot_step[next] = 0
+    if reads[pick] gt 0
+      let slot_step[next] = trial[pick] - nominal
+    end
+.include slots.ctl
+    let next = next + 1
+    let stop_at = slot_time[next] - 1n
+    if next ge slots
+      let stop_at = slot_time[slots - 1] + slot - 1n
+    end
+    stop when time = $&stop_at
+    resume
+  end
 end
 
-* bitline at the sense instant, nominal vref
-let read0_start = slot_time[2]
-let read1_start = slot_time[3]
-meas tran sense0 when v(xrig.sae)=0.5*supply rise=1 from=read0_start
-meas tran sense1 when v(xrig.sae)=0.5*supply rise=1 from=read1_start
-meas tran rbl0 find v(xrig.xcol.rbl) at=sense0
-meas tran rbl1 find v(xrig.xcol.rbl) at=sense1
-let rbl0_mv = rbl0*1000
-let rbl1_mv = rbl1*1000
+* storage nodes before the first read, and the bitline at the sense instant of the nominal reads
+let first = slot_time[2]
+meas tran sn0 find v(xrig.xcol.xc0.sn) at=$&first
+meas tran sn1 find v(xrig.xcol.xc1.sn) at=$&first
+let sn0_mv = sn0*1000
+let sn1_mv = sn1*1000
+let rbl0_mv = guess[0]*1000
+let rbl1_mv = guess[1]*1000
+let reads_made = next - 2
+echo "sn0_mv = $&sn0_mv"
+echo "sn1_mv = $&sn1_mv"
 echo "rbl0_mv = $&rbl0_mv"
 echo "rbl1_mv = $&rbl1_mv"
+echo "reads_made = $&reads_made"
 .endc
 .end

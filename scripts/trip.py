@@ -57,7 +57,7 @@ def decide(q, vdd=None):
 
 
 def margin(vref, bits, stored, nominal):
-    """Margin in volts and None, "lower" or "upper" where it is only a bound."""
+    """Margin in volts and the width of the bracket that it is the middle of."""
     results = {}
     for level, bit in zip(vref, bits):
         key = round(level, 9)
@@ -78,9 +78,13 @@ def margin(vref, bits, stored, nominal):
     previous = start
     for level in path:
         if results[level] != nominal_correct:
-            return failing * ((previous + level) / 2 - nominal), None
+            return failing * ((previous + level) / 2 - nominal), abs(level - previous)
         previous = level
-    return failing * (previous - nominal), "lower" if nominal_correct else "upper"
+    if nominal_correct:
+        raise TableError(f"stored {stored}: no read failed, the trip point is past "
+                         f"vref {previous:g} V")
+    raise TableError(f"stored {stored}: no read was correct, the trip point is past "
+                     f"vref {previous:g} V")
 
 
 def margins(columns, bits, nominal):
@@ -94,13 +98,7 @@ def margins(columns, bits, nominal):
 
 
 def worst(found):
-    return min(found.values(), key=lambda item: (item[0], item[1] is not None))
-
-
-def bound_note(name, bound):
-    if bound == "lower":
-        return f"note: {name} is a lower bound, no step tried made the read fail"
-    return f"note: {name} is an upper bound, no step tried made the read correct"
+    return min(found.values())
 
 
 def main():
@@ -108,6 +106,8 @@ def main():
     parser.add_argument("reads", help="table with columns stored, vref, q")
     parser.add_argument("--nominal", type=float, default=0.3, help="nominal VREF in volts")
     parser.add_argument("--vdd", type=float, help="decide q against half of this voltage")
+    parser.add_argument("--widest", type=float, default=20,
+                        help="widest bracket around a trip point, in mV")
     options = parser.parse_args()
 
     try:
@@ -117,20 +117,16 @@ def main():
                 raise TableError(f"{options.reads} holds reads from several {name} values, "
                                  "use retention.py")
         found = margins(columns, decide(columns["q"], options.vdd), options.nominal)
+        for stored, (_, width) in found.items():
+            if width > options.widest * 1e-3 + 1e-9:
+                raise TableError(f"stored {stored}: the trip point is bracketed by "
+                                 f"{width * 1e3:.1f} mV, wider than {options.widest:g} mV")
     except TableError as error:
         sys.exit(f"trip.py: {error}")
 
-    notes = []
-    for stored, (value, bound) in found.items():
+    for stored, (value, _) in found.items():
         print(f"margin{stored}_mv = {value * 1e3:.1f}")
-        if bound:
-            notes.append(bound_note(f"margin{stored}_mv", bound))
-    value, bound = worst(found)
-    print(f"margin_mv = {value * 1e3:.1f}")
-    if bound:
-        notes.append(bound_note("margin_mv", bound))
-    for note in notes:
-        print(note)
+    print(f"margin_mv = {worst(found)[0] * 1e3:.1f}")
 
 
 if __name__ == "__main__":

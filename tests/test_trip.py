@@ -35,16 +35,16 @@ def sweep(stored, flip, levels):
 
 def test_stored_one_flip_below_nominal():
     vref, bits = sweep(1, 0.21, [0.24, 0.30, 0.20, 0.26, 0.16, 0.22, 0.28, 0.18, 0.32])
-    value, bound = trip.margin(vref, bits, 1, 0.30)
+    value, width = trip.margin(vref, bits, 1, 0.30)
     assert value == pytest.approx(0.090, abs=1e-6)
-    assert bound is None
+    assert width == pytest.approx(0.020, abs=1e-6)
 
 
 def test_stored_zero_flip_above_nominal():
     vref, bits = sweep(0, 0.39, [0.40, 0.30, 0.36, 0.42, 0.28, 0.32, 0.38, 0.34])
-    value, bound = trip.margin(vref, bits, 0, 0.30)
+    value, width = trip.margin(vref, bits, 0, 0.30)
     assert value == pytest.approx(0.090, abs=1e-6)
-    assert bound is None
+    assert width == pytest.approx(0.020, abs=1e-6)
 
 
 def test_nearest_failure_wins():
@@ -56,15 +56,30 @@ def test_nearest_failure_wins():
 
 def test_wrong_nominal_read_is_negative():
     vref, bits = sweep(1, 0.33, [0.30, 0.32, 0.34, 0.36, 0.28])
-    assert trip.margin(vref, bits, 1, 0.30) == (pytest.approx(-0.030, abs=1e-6), None)
+    assert trip.margin(vref, bits, 1, 0.30)[0] == pytest.approx(-0.030, abs=1e-6)
     vref, bits = sweep(0, 0.25, [0.30, 0.28, 0.26, 0.24, 0.32])
-    assert trip.margin(vref, bits, 0, 0.30) == (pytest.approx(-0.050, abs=1e-6), None)
+    assert trip.margin(vref, bits, 0, 0.30)[0] == pytest.approx(-0.050, abs=1e-6)
 
 
-def test_never_correct_is_upper_bound():
-    value, bound = trip.margin([0.30, 0.34, 0.38], [0, 0, 0], 1, 0.30)
-    assert value == pytest.approx(-0.080, abs=1e-6)
-    assert bound == "upper"
+def test_never_correct_fails():
+    with pytest.raises(trip.TableError, match="no read was correct"):
+        trip.margin([0.30, 0.34, 0.38], [0, 0, 0], 1, 0.30)
+
+
+def test_search_order_and_uneven_steps():
+    # reads as the bench makes them: nominal first, then a hunt and a halving
+    result = run(CASES / "trip_search.txt")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"margin0_mv": pytest.approx(269.7, abs=0.05),
+                                      "margin1_mv": pytest.approx(330.8, abs=0.05),
+                                      "margin_mv": pytest.approx(269.7, abs=0.05)}
+
+
+def test_wide_bracket_fails():
+    result = run(CASES / "trip_search.txt", "--widest", 10)
+    assert result.returncode != 0
+    assert "bracketed by 16.0 mV, wider than 10 mV" in result.stderr
+    assert result.stdout == ""
 
 
 # worst of both stored values
@@ -97,9 +112,10 @@ def test_worst_with_rows_reversed(name, margin0, margin1):
     assert trip.worst(found)[0] == pytest.approx(min(margin0, margin1), abs=1e-6)
 
 
-def test_worst_carries_bound_and_prefers_exact_on_tie():
-    assert trip.worst({0: (0.07, None), 1: (0.05, "lower")}) == (0.05, "lower")
-    assert trip.worst({0: (0.05, "lower"), 1: (0.05, None)}) == (0.05, None)
+def test_worst_in_both_orders():
+    assert trip.worst({0: (0.07, 0.01), 1: (0.05, 0.02)})[0] == 0.05
+    assert trip.worst({1: (0.05, 0.02), 0: (0.07, 0.01)})[0] == 0.05
+    assert trip.worst({0: (0.05, 0.01), 1: (0.07, 0.02)})[0] == 0.05
 
 
 def test_negative_margins_and_vdd():
@@ -123,16 +139,13 @@ def test_single_stored_value():
                                       "margin_mv": pytest.approx(50.0, abs=0.05)}
 
 
-# bounds and bad input
+# no crossing and bad input
 
-def test_no_failing_step_prints_bound():
+def test_no_failing_step_fails():
     result = run(CASES / "trip_no_fail.txt")
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert values["margin1_mv"] == pytest.approx(160.0, abs=0.05)
-    assert values["margin_mv"] == pytest.approx(70.0, abs=0.05)
-    assert "note: margin1_mv is a lower bound" in result.stdout
-    assert "margin_mv is a lower bound" not in result.stdout
+    assert result.returncode != 0
+    assert "stored 1: no read failed, the trip point is past vref 0.14 V" in result.stderr
+    assert result.stdout == ""
 
 
 @pytest.mark.parametrize("name, message", [
