@@ -1,26 +1,25 @@
-HILGEM retention, one column with its timing generator, read probes at log-spaced times
+HILGEM retention, one column with its timing generator, reads of a held 1 at the margin limit
 .param vdd=1.2 vww=3.3
-* reltol above 5e-4 stops at 'timestep too small' during the supply ramp
-.option abstol=1e-18 gmin=1e-17 reltol=5e-4
+* femtoampere leakage: abstol and gmin sit well below it
+.option abstol=1e-18 gmin=1e-17
 
-* supplies ramp up from zero, so the operating point is the trivial one at power-off
-vdd vdd 0 pwl(0 0 10n 0 30n {vdd})
-vww vww 0 pwl(0 0 10n 0 30n {vww})
+vdd vdd 0 {vdd}
+vww vww 0 {vww}
 * the macro's 1 kohm vref source seen by one column's 1/16 share of the decoupling
 vref refsrc step 0.3
 vstep step 0 pwl(0 0 1n 0)
 rref refsrc vref 16k
 
 * schedule sources, rewritten by the control block
-vrstn rstn 0 pwl(0 0 60n 0 60.1n {vdd})
-vstart start 0 pwl(0 0 1n 0)
+vgo go 0 pwl(0 0 1n 0)
 vrd rd 0 pwl(0 0 1n 0)
 vwr wr 0 pwl(0 0 1n 0)
 vd d 0 pwl(0 0 1n 0)
 vsel0 sel0 0 pwl(0 0 1n 0)
 vsel1 sel1 0 pwl(0 0 1n 0)
-xrig start rd wr d sel0 sel1 q done rwl0 vref vdd vww 0 rstn column_rig
-xlr0 rwl0 0 cparasitic c=20f
+vgrid grid 0 pwl(0 0 1n 0)
+rgrid grid 0 1g
+xrig go rd wr d sel0 sel1 q done vref vdd vww 0 column_rig
 
 .include column_rig.spice
 .include ../spice/gc_column.spice
@@ -29,103 +28,162 @@ xlr0 rwl0 0 cparasitic c=20f
 .csparam supply={vdd}
 
 .control
-let slot = 60n
+let slot = 50n
+let go_delay = 20n
+let go_width = 25n
+let fine_step = 0.2n
+let fine_span = 8n
+let grid_step = 0.5n
+let grid_span = 25n
+let nominal = 0.3
+let limit = 80m
+let first_age = 40u
+let growth = 4
+let widest = 1.2
+let oldest = 100
+let most = 40
+let half = 0.5*supply
 
-* row 1 holds a 1 and row 0 a 0; the 1 is read at each probe with vref stepped toward its failure
-compose probes values 40u 1m 4m 10m 20m 40m 80m
-compose offsets values 0 0.06 0.08 0.1 0.14 -0.1
-let steps = length(offsets)
-let slots = 2 + length(probes)*steps
-let slot_time = vector(slots)
+* The 1 in row 1 is read with vref at the margin limit at ages growing fourfold until a read
+* fails. The bracket is then halved in log age, each time after the 1 is written again, and the 0
+* written to row 0 at the start is read once at its own limit at the end.
+let slots = most
+let slot_time = vector(slots)*slot + 5n
 let slot_sel0 = vector(slots)*0
 let slot_sel1 = vector(slots)*0
 let slot_rd = vector(slots)*0
 let slot_wr = vector(slots)*0
 let slot_d = vector(slots)*0
 let slot_step = vector(slots)*0
-let probe_of = vector(slots)*0
-let slot_time[0] = 100n
 let slot_sel0[0] = supply
 let slot_wr[0] = supply
-let slot_time[1] = 100n + slot
 let slot_sel1[1] = supply
 let slot_wr[1] = supply
 let slot_d[1] = supply
-let written = slot_time[1] + 45n
-let probe = 0
-let index = 2
-while probe < length(probes)
-  let step = 0
-  while step < steps
-    let slot_time[index] = written + probes[probe] + step*slot
-    let slot_sel1[index] = supply
-    let slot_rd[index] = supply
-    let slot_step[index] = -offsets[step]
-    let probe_of[index] = probes[probe]
-    let index = index + 1
-    let step = step + 1
-  end
-  let probe = probe + 1
-end
-* every level starts at 0 and changes at the start of a slot with 100 ps edges; start rises 25 ns in
-foreach signal sel0 sel1 rd wr d step
-  let levels = slot_$signal
-  let wave = vector(4*slots + 2)*0
-  let index = 0
-  while index < slots
-    let wave[2 + 4*index] = slot_time[index]
-    let previous = 0
-    if index > 0
-      let previous = levels[index - 1]
+.include slots.ctl
+
+echo "age stored vref q rbl" > probes.txt
+let written = slot_time[1]
+let passed = 0
+let failed = 0
+let reading_zero = 0
+let finished = 0
+let current = 1
+let stop_at = slot_time[2] - 1n
+stop when time = $&stop_at
+tran 10p $&oldest 0 20m
+
+while finished = 0
+  let begin = slot_time[current]
+  let age = begin - written
+
+  * the read that has just ended
+  if slot_rd[current] gt 0
+    let stored = 1
+    if slot_sel0[current] gt 0
+      let stored = 0
     end
-    let wave[3 + 4*index] = previous
-    let wave[4 + 4*index] = slot_time[index] + 100p
-    let wave[5 + 4*index] = levels[index]
-    let index = index + 1
+    let level = nominal + slot_step[current]
+    let sense = -1
+    meas tran sense when v(xrig.sae)=half rise=1 from=$&begin
+    if sense lt begin
+      echo "error: no sense enable in the read at $&begin s"
+      quit 1
+    end
+    let settled = begin + go_delay + go_width - 1n
+    let q_read = -1
+    let out_p = -1
+    let out_n = -1
+    let rbl = -1
+    meas tran q_read find v(q) at=$&settled
+    meas tran out_p find v(xrig.xcol.xsa.out_p) at=$&settled
+    meas tran out_n find v(xrig.xcol.xsa.out_n) at=$&settled
+    meas tran rbl find v(xrig.xcol.rbl) at=$&sense
+    if abs(out_p - out_n) lt half
+      echo "error: the latch had not decided at $&settled s"
+      quit 1
+    end
+    if stored = 0
+      let age = begin - slot_time[0]
+      let finished = 1
+    end
+    echo "$&age $&stored $&level $&q_read $&rbl" >> probes.txt
+    if stored = 0
+    else
+      if q_read gt half
+        let passed = age
+      else
+        let failed = age
+      end
+    end
   end
-  alter @v{$signal}[pwl] = wave
-end
-let wave = vector(8*slots + 2)*0
-let index = 0
-while index < slots
-  let wave[2 + 8*index] = slot_time[index] + 25n
-  let wave[4 + 8*index] = slot_time[index] + 25.1n
-  let wave[5 + 8*index] = supply
-  let wave[6 + 8*index] = slot_time[index] + 45n
-  let wave[7 + 8*index] = supply
-  let wave[8 + 8*index] = slot_time[index] + 45.1n
-  let index = index + 1
-end
-alter @vstart[pwl] = wave
 
-* holds need no fine step: the sources' corners and the error control set it around edges
-let stop = slot_time[slots - 1] + slot
-tran 10p $&stop 0 50u
-
-* each read's data 30 ns after start, with the programmed vref
-echo "time stored vref q" > probes.txt
-let index = 2
-while index < slots
-  let at_time = slot_time[index] + 55n
-  let q_read = -1000
-  meas tran q_read find v(q) at=at_time
-  if q_read < -999
-    echo "no read at $&at_time s" > probes.txt
-    quit 1
+  * next slot: a probe, a write before a refining probe, or the 0
+  if finished = 0
+    let next = current + 1
+    if next ge slots
+      echo "error: no crossing within $&most slots"
+      quit 1
+    end
+    let slot_sel0[next] = 0
+    let slot_sel1[next] = supply
+    let slot_rd[next] = supply
+    let slot_wr[next] = 0
+    let slot_d[next] = 0
+    let slot_step[next] = -limit
+    let slot_time[next] = begin + slot
+    if slot_wr[current] gt 0
+      let slot_time[next] = written + first_age
+      if failed gt 0
+        let slot_time[next] = written + sqrt(passed*failed)
+      end
+    else
+      if failed = 0
+        let slot_time[next] = written + growth*age
+        if passed = 0
+          let slot_time[next] = written + first_age
+        end
+      else
+        if passed gt 0
+          if failed/passed gt widest
+            let slot_rd[next] = 0
+            let slot_wr[next] = supply
+            let slot_d[next] = supply
+            let slot_step[next] = 0
+          end
+        end
+        if slot_rd[next] gt 0
+          let slot_sel0[next] = supply
+          let slot_sel1[next] = 0
+          let slot_step[next] = limit
+        end
+      end
+    end
+    if slot_time[next] gt oldest - 1u
+      echo "error: the margin stays above the limit past $&oldest s"
+      quit 1
+    end
+    let current = next
+    if slot_wr[current] gt 0
+      let written = slot_time[current]
+    end
+    let index = next + 1
+    while index lt slots
+      let slot_time[index] = slot_time[next] + (index - next)*slot
+      let index = index + 1
+    end
+.include slots.ctl
+    let stop_at = slot_time[next + 1] - 1n
+    stop when time = $&stop_at
+    resume
   end
-  let level = 0.3 + slot_step[index]
-  let probe_time = probe_of[index]
-  echo "$&probe_time 1 $&level $&q_read" >> probes.txt
-  let index = index + 1
 end
 
-* stored 1 level after the write and 10 ms later
-let later = written + 10m
-meas tran sn_written find v(xrig.xcol.xc1.sn) at=written
-meas tran sn_later find v(xrig.xcol.xc1.sn) at=later
-let sn_written_mv = sn_written*1000
-let sn_10ms_mv = sn_later*1000
-echo "sn_written_mv = $&sn_written_mv"
-echo "sn_10ms_mv = $&sn_10ms_mv"
+* stored 1 level at the end of the first hold
+let first_written = slot_time[1]
+let early = first_written + first_age
+meas tran sn_early find v(xrig.xcol.xc1.sn) at=$&early
+let sn_40us_mv = sn_early*1000
+echo "sn_40us_mv = $&sn_40us_mv"
 .endc
 .end

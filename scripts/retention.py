@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Retention from stepped-VREF reads at log-spaced probe times after a write."""
+"""Retention from reads at the margin limit at growing ages after a write."""
 
 import argparse
 import math
@@ -8,68 +8,82 @@ import sys
 import trip
 
 
-def probe_margins(columns, bits, nominal):
-    times = sorted(set(columns["time"]))
-    if times[0] <= 0:
-        raise trip.TableError(f"probe time {times[0]:g} s must be after the write")
+def crossing(ages, bits, stored, level, expected):
+    """Age bracket (last correct, first wrong) of one stored value; None where nothing failed."""
+    for age, bit in zip(ages, bits):
+        if age <= 0:
+            raise trip.TableError(f"stored {stored}: age {age:g} s must be after the write")
+    if abs(level - expected) > 1e-6:
+        raise trip.TableError(f"stored {stored}: read at vref {level:g} V, "
+                              f"the limit is at {expected:g} V")
 
-    probes = []
-    for time in times:
-        rows = [index for index, value in enumerate(columns["time"]) if value == time]
-        subset = {name: [values[index] for index in rows] for name, values in columns.items()}
-        found = trip.margins(subset, [bits[index] for index in rows], nominal)
-        probes.append((time, found))
-
-    expected = set(probes[0][1])
-    for time, found in probes:
-        if set(found) != expected:
-            raise trip.TableError(f"probe at {time * 1e6:g} us reads stored {sorted(found)}, "
-                                  f"the first probe reads {sorted(expected)}")
-    return [(time, *trip.worst(found)) for time, found in probes]
+    correct = [age for age, bit in zip(ages, bits) if bit == stored]
+    wrong = [age for age, bit in zip(ages, bits) if bit != stored]
+    if not wrong:
+        return None
+    first_wrong = min(wrong)
+    later = [age for age in correct if age > first_wrong]
+    if later:
+        raise trip.TableError(f"stored {stored}: correct at {max(later) * 1e6:g} us "
+                              f"after failing at {first_wrong * 1e6:g} us")
+    earlier = [age for age in correct if age < first_wrong]
+    return (max(earlier) if earlier else 0.0), first_wrong
 
 
-def crossing(probes, limit):
-    """Time where the margin falls to limit, and a note where it is not a crossing."""
-    for index, (time, value, bound) in enumerate(probes):
-        if value > limit:
-            continue
-        if bound == "lower":
-            raise trip.TableError(f"probe at {time * 1e6:g} us: margin is only known to be "
-                                  f"above {value * 1e3:.1f} mV, widen the VREF steps")
-        if value == limit:
-            return time, None
-        if index == 0:
-            return 0.0, (f"note: margin {value * 1e3:.1f} mV is below the limit "
-                         f"at the first probe ({time * 1e6:g} us)")
+def retention(columns, bits, nominal, limit):
+    """Retention in seconds, the bracket ratio, and a note where it failed at the first read."""
+    brackets = {}
+    oldest = {}
+    for stored in (0, 1):
+        rows = [index for index, value in enumerate(columns["stored"]) if value == stored]
+        if not rows:
+            raise trip.TableError(f"no read of a stored {stored}")
+        levels = {round(columns["vref"][index], 9) for index in rows}
+        if len(levels) > 1:
+            raise trip.TableError(f"stored {stored}: reads at {len(levels)} vref levels")
+        ages = [columns["age"][index] for index in rows]
+        expected = nominal + limit if stored == 0 else nominal - limit
+        brackets[stored] = crossing(ages, [bits[index] for index in rows], stored,
+                                    columns["vref"][rows[0]], expected)
+        oldest[stored] = max(ages)
 
-        before_time, before, _ = probes[index - 1]
-        fraction = (before - limit) / (before - value)
-        return math.exp(math.log(before_time)
-                        + fraction * (math.log(time) - math.log(before_time))), None
-
-    return probes[-1][0], "note: retention_us is a lower bound, the margin stays above the limit"
+    failing = {stored: bracket for stored, bracket in brackets.items() if bracket}
+    if not failing:
+        raise trip.TableError(f"no read failed by {max(oldest.values()) * 1e6:g} us, "
+                              "the margin stays above the limit")
+    stored, (correct, wrong) = min(failing.items(), key=lambda item: item[1][1])
+    if correct == 0:
+        return 0.0, math.inf, (f"note: stored {stored} is below the limit at the first read "
+                               f"({wrong * 1e6:g} us)")
+    value = math.sqrt(correct * wrong)
+    for other, age in oldest.items():
+        if other not in failing and age < value:
+            raise trip.TableError(f"stored {other}: last read at {age * 1e6:g} us, "
+                                  f"before the retention of {value * 1e6:g} us")
+    return value, wrong / correct, None
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("probes", help="table with columns time (s), stored, vref, q")
+    parser.add_argument("probes", help="table with columns age (s), stored, vref, q")
     parser.add_argument("--nominal", type=float, default=0.3, help="nominal VREF in volts")
     parser.add_argument("--limit", type=float, default=80, help="margin limit in mV")
     parser.add_argument("--vdd", type=float, help="decide q against half of this voltage")
+    parser.add_argument("--widest", type=float, default=1.25,
+                        help="widest ratio of the ages that bracket the retention")
     options = parser.parse_args()
 
     try:
-        columns = trip.read_table(options.probes, ["time", "stored", "vref", "q"])
+        columns = trip.read_table(options.probes, ["age", "stored", "vref", "q"])
         bits = trip.decide(columns["q"], options.vdd)
-        probes = probe_margins(columns, bits, options.nominal)
-        time, note = crossing(probes, options.limit * 1e-3)
+        value, ratio, note = retention(columns, bits, options.nominal, options.limit * 1e-3)
+        if note is None and ratio > options.widest + 1e-9:
+            raise trip.TableError(f"retention is bracketed by a ratio of {ratio:.3g}, "
+                                  f"wider than {options.widest:g}")
     except trip.TableError as error:
         sys.exit(f"retention.py: {error}")
 
-    for probe_time, value, bound in probes:
-        relation = {"lower": "at least ", "upper": "at most "}.get(bound, "")
-        print(f"probe {probe_time * 1e6:g} us margin {relation}{value * 1e3:.1f} mV")
-    print(f"retention_us = {time * 1e6:.2f}")
+    print(f"retention_us = {value * 1e6:.2f}")
     if note:
         print(note)
 

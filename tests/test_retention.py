@@ -11,10 +11,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import retention  # noqa: E402
 import trip  # noqa: E402
 
-# margins 90, 90, 90, 70, 30 mV at 1, 3.16, 10, 31.6 and 100 us cross 80 mV halfway in log time
-HALFWAY_US = 10 * 10 ** 0.25
-QUARTER_US = 10 ** 1.5 * 10 ** 0.125
-
 
 def run(*arguments):
     command = [sys.executable, str(ROOT / "scripts" / "retention.py"), *map(str, arguments)]
@@ -27,72 +23,65 @@ def retention_us(stdout):
     return float(lines[0].split(" = ")[1])
 
 
-# interpolation
-
-def test_crossing_is_linear_in_log_time():
-    probes = [(1e-6, 0.150, None), (1e-5, 0.100, None), (1e-4, 0.060, None)]
-    time, note = retention.crossing(probes, 0.080)
-    assert time == pytest.approx(10 ** -4.5, rel=1e-9)
-    assert note is None
+def table(name, reverse=False):
+    columns = trip.read_table(CASES / name, ["age", "stored", "vref", "q"])
+    if reverse:
+        columns = {column: values[::-1] for column, values in columns.items()}
+    return columns, trip.decide(columns["q"])
 
 
-def test_crossing_on_a_probe():
-    probes = [(1e-6, 0.150, None), (1e-5, 0.080, None), (1e-4, 0.060, None)]
-    assert retention.crossing(probes, 0.080) == (1e-5, None)
+# known answers: correct at 100 us and wrong at 121 us give 110 us
 
-
-@pytest.mark.parametrize("name", ["retention_one_decays.txt", "retention_zero_decays.txt"])
-def test_worst_stored_value_sets_retention(name):
-    result = run(CASES / name)
+def test_geometric_middle_of_the_bracket():
+    result = run(CASES / "retention_one_fails.txt")
     assert result.returncode == 0, result.stderr
-    assert retention_us(result.stdout) == pytest.approx(HALFWAY_US, abs=0.01)
+    assert retention_us(result.stdout) == pytest.approx(110.0, abs=0.01)
     assert "note" not in result.stdout
 
 
-@pytest.mark.parametrize("name", ["retention_one_decays.txt", "retention_zero_decays.txt"])
-def test_row_order_does_not_matter(name):
-    columns = trip.read_table(CASES / name, ["time", "stored", "vref", "q"])
-    columns = {column: values[::-1] for column, values in columns.items()}
-    probes = retention.probe_margins(columns, trip.decide(columns["q"]), 0.30)
-    assert [round(margin * 1e3, 3) for _, margin, _ in probes] == [90, 90, 90, 70, 30]
-    assert retention.crossing(probes, 0.080)[0] * 1e6 == pytest.approx(HALFWAY_US, abs=1e-6)
+def test_bracket_of_one_stored_value():
+    ages = [40e-6, 160e-6, 100e-6, 121e-6]
+    assert retention.crossing(ages, [1, 0, 1, 0], 1, 0.22, 0.22) == (100e-6, 121e-6)
+    assert retention.crossing(ages, [1, 1, 1, 1], 1, 0.22, 0.22) is None
 
 
-def test_limit_option():
-    result = run(CASES / "retention_one_decays.txt", "--limit", 60)
-    assert retention_us(result.stdout) == pytest.approx(QUARTER_US, abs=0.01)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_earlier_failure_wins_in_both_orders(reverse):
+    # the 0 fails between 81 and 100 us, the 1 between 100 and 121 us
+    columns, bits = table("retention_zero_fails.txt", reverse)
+    value, ratio, note = retention.retention(columns, bits, 0.30, 0.080)
+    assert value == pytest.approx(90e-6, rel=1e-9)
+    assert ratio == pytest.approx(100 / 81, rel=1e-9)
+    assert note is None
+    columns, bits = table("retention_one_fails.txt", reverse)
+    assert retention.retention(columns, bits, 0.30, 0.080)[0] == pytest.approx(110e-6, rel=1e-9)
 
 
-# bounds
+def test_limit_option_moves_the_expected_levels():
+    result = run(CASES / "retention_one_fails.txt", "--limit", 60)
+    assert result.returncode != 0
+    assert "the limit is at 0.36 V" in result.stderr
 
-def test_below_limit_at_first_probe():
-    result = run(CASES / "retention_early.txt")
+
+def test_failure_at_the_first_read():
+    result = run(CASES / "retention_early.txt", "--vdd", 1.2)
     assert result.returncode == 0, result.stderr
     assert retention_us(result.stdout) == 0
-    assert "below the limit at the first probe" in result.stdout
+    assert "note: stored 1 is below the limit at the first read (40 us)" in result.stdout
 
 
-def test_never_reaches_limit_is_lower_bound():
-    result = run(CASES / "retention_holds.txt")
-    assert result.returncode == 0, result.stderr
-    assert retention_us(result.stdout) == pytest.approx(100.0, abs=0.01)
-    assert "retention_us is a lower bound" in result.stdout
-
-
-def test_unresolved_margin_below_limit_fails():
-    probes = [(1e-6, 0.150, None), (1e-5, 0.060, "lower")]
-    with pytest.raises(trip.TableError, match="widen"):
-        retention.crossing(probes, 0.080)
-
-
-# bad input
+# no crossing and bad input
 
 @pytest.mark.parametrize("name, message", [
     ("missing.txt", "cannot read"),
     ("empty.txt", "is empty"),
-    ("trip_worst_zero.txt", "no column time"),
-    ("retention_garbled.txt", "line 5: time '1e-O5' is not a number"),
-    ("retention_gap.txt", "probe at 10 us reads stored [1]"),
+    ("trip_worst_zero.txt", "no column age"),
+    ("retention_garbled.txt", "line 4: age '1e-O4' is not a number"),
+    ("retention_holds.txt", "no read failed by 700 us"),
+    ("retention_wide.txt", "bracketed by a ratio of 4, wider than 1.25"),
+    ("retention_nonmonotone.txt", "stored 1: correct at 200 us after failing at 100 us"),
+    ("retention_wrong_level.txt", "stored 1: read at vref 0.3 V, the limit is at 0.22 V"),
+    ("retention_short_zero.txt", "stored 0: last read at 50 us, before the retention of 110 us"),
 ])
 def test_bad_input_fails(name, message):
     result = run(CASES / name)
@@ -101,9 +90,6 @@ def test_bad_input_fails(name, message):
     assert "retention_us" not in result.stdout
 
 
-def test_probe_at_write_time_fails():
-    columns = {"time": [0.0, 0.0, 1e-6, 1e-6], "stored": [1, 1, 1, 1],
-               "vref": [0.30, 0.20, 0.30, 0.20], "q": [1, 0, 1, 0]}
+def test_age_at_the_write_fails():
     with pytest.raises(trip.TableError, match="after the write"):
-        retention.probe_margins(columns, trip.decide(columns["q"]), 0.30)
-
+        retention.crossing([0.0, 1e-4], [1, 0], 1, 0.22, 0.22)
