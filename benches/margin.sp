@@ -37,7 +37,7 @@ let grid_span = 25n
 let hold = 40u
 let resolution = 20m
 let nominal = 0.3
-let most = 16
+let most = 20
 let half = 0.5*supply
 
 * Slot 0 writes a 0 to row 0 and slot 1 a 1 to row 1, the rest are reads whose row and vref the

@@ -102,6 +102,7 @@ while index lt slots
   meas tran level find v(vref) at=$&sense
   let high = rbl gt level
   let bit = q_read gt half
+  echo "read at $&begin s: rbl $&rbl V, vref $&level V, q $&q_read V"
   if bit = high
     let wrong = wrong + 1
   end
