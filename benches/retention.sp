@@ -1,7 +1,8 @@
 HILGEM retention, one column with its timing generator, reads of a held 1 at the margin limit
 .param vdd=1.2 vww=3.3
-* femtoampere leakage: abstol and gmin sit well below it
-.option abstol=1e-18 gmin=1e-17
+* Femtoampere leakage, so gmin sits well below it. abstol at 1e-18 stopped the first run with too
+* many iterations at the first read.
+.option abstol=1e-15 gmin=1e-17
 
 vdd vdd 0 {vdd}
 vww vww 0 {vww}
@@ -71,7 +72,9 @@ let finished = 0
 let current = 1
 let stop_at = slot_time[2] - 1n
 stop when time = $&stop_at
-tran 10p $&oldest 0 20m
+* A maximum step of 1 ms or more fails the first resume after the writes with 'too many
+* iterations', so holds of seconds are out of reach here.
+tran 10p $&oldest 0 10u
 
 while finished = 0
   let begin = slot_time[current]
