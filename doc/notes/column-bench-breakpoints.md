@@ -15,6 +15,8 @@ replica firing together. VREF carries the 1/16 share of the MIM decoupling, whos
 
 The column benches start at full supply, so the ramp and its breakpoints are gone, and the slot
 scheduler (benches/slots.ctl) puts breakpoints every 0.2 ns for 8 ns from each go rise and every
-0.5 ns for the rest of the cycle. Every run since has finished; the runs are listed in the column
-benches' results. A 0.1 ns grid costs about 250 time points a cycle more than no grid, 0.2 ns
+0.5 ns for the rest of the cycle. With it, every run made since has finished: access at all five
+corners, the sense window at slow and fs, and the margin search at fs (two samples) and slow, all
+with nominal devices unless counted as samples. The margin bench has not yet been run on 30 samples
+at every corner. A 0.1 ns grid costs about 250 time points a cycle more than no grid, a 0.2 ns grid
 about half of that.
