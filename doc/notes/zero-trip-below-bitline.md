@@ -5,7 +5,7 @@ the sense instant, while a 1's lay only 20 to 40 mV below its own.
 
 | Corner (nominal devices) | RBL of the 0 at SAE | Trip point of the 0 | Margin of the 0 |
 |---|---|---|---|
-| tt (0 at VSS by `.ic`, first search) | 698 mV | 558 mV | 258 mV |
+| tt | 870 mV | 570 mV | 270 mV |
 | fs (two samples) | 769 and 790 mV | 489 and 490 mV | 189 and 190 mV |
 | slow | 872 mV | 452 mV | 152 mV |
 
