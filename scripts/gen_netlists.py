@@ -25,8 +25,8 @@ def column(name="gc_column", wires=False):
               "", "* sense amplifier output q is a stored 0, qb the stored bit",
               "XSA RBL VREF SAE ZERO Q VDD VSS sense_amp",
               "XWD D WEN WBL VDD VSS write_driver",
-              "", "* 1/16 of the 3 pF vref decoupling, 11.2 um square",
-              "XCREF VREF VSS cap_cmim w=11.2u l=11.2u",
+              "", "* 1/16 of the 3 pF vref decoupling, narrow to fit the column pitch",
+              "XCREF VREF VSS cap_cmim w=4.4u l=28.4u",
               f".ends {name}"]
     return lines
 
