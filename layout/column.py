@@ -317,20 +317,53 @@ def draw_cell(canvas, x, y, cell, k='', bitlines=('RBL', 'WBL'), node=None):
     return geometry
 
 
-def draw_array(canvas, y0, cell, rows):
-    geometry = draw_cell(canvas, 0, y0, cell, 0)
+def draw_array(canvas, x0, y0, cell, rows, rename):
+    bitlines = (rename('RBL'), rename('WBL'))
+    node = (lambda k: rename(f'SN{k}')) if rename('RBL') != 'RBL' else (lambda k: None)
+    geometry = draw_cell(canvas, x0, y0, cell, 0, bitlines, node(0))
     pitch = geometry['pitch']
     for k in range(1, rows):
-        draw_cell(canvas, 0, y0 + k * pitch, cell, k)
-
-    # bitlines and supply spine down into the periphery
-    canvas.box('Metal2', geometry['rbl_x'] - 0.1, y0 - 1.0, geometry['rbl_x'] + 0.1, y0, 'RBL')
-    canvas.box('Metal2', geometry['wbl_x'] - 0.1, y0 - 1.0, geometry['wbl_x'] + 0.1, y0, 'WBL')
-    canvas.box('Metal4', geometry['vdd_x'] - 0.1, y0 - 1.0, geometry['vdd_x'] + 0.1, y0, 'VDD')
+        draw_cell(canvas, x0, y0 + k * pitch, cell, k, bitlines, node(k))
     return geometry
 
 
-# periphery: one row of nmos and one of pmos, facing a channel of metal3 tracks
+# periphery, pitch-matched: one finger a row, gates across the column, one metal2 slot a net
+
+PITCH = 5.0
+SHARED = ('PRE', 'SAE', 'WEN', 'VREF', 'VDD', 'VSS')
+
+# metal2 slot of every periphery net; nets that share a slot never overlap in y
+SLOT = {
+    'PRE': 0.39, 'VREF': 0.39, 'SAE': 0.39,
+    'RBL': 0.80, 'Q': 0.80,
+    'XWD.stack': 1.21, 'XSA.source_p': 1.21, 'XSA.out_p': 1.21,
+    'WEN': 1.62, 'XSA.source_n': 1.62, 'XSA.out_n': 1.62,
+    'XSA.drain_p': 2.03,
+    'XSA.drain_n': 2.44,
+    'XSA.sae_b': 2.85,
+    'WBL': 3.01,
+    'ZERO': 3.26,
+    'XWD.data_n': 3.67, 'XSA.q_stack': 3.67, 'XSA.qb_stack': 3.67,
+    'VDD': 4.08, 'VSS': 4.08,
+    'D': 4.49,
+}
+
+# bands from the array down; each entry is a device or a matched pair, with the left edge of its activ
+FLOORPLAN = [
+    ('n', [('XMPRE', 0.61), ('XGN2', 1.84), ('XGN1', 3.77), ('XON', 2.45)]),
+    ('p', [('XOP', 1.45), ('XGP1', 3.77), ('XGP2', 1.84), (('XIP', 'XIN'), 1.02), (('XSP', 'XSN'), 0.61),
+           (('XLPP', 'XLPN'), 1.84), ('XBP', 0.61), ('XQP1', 1.43), ('XQP2', 1.02), ('XQBP1', 1.84),
+           ('XQBP2', 2.04)]),
+    ('n', [(('XLNP', 'XLNN'), 1.84), ('XRP', 2.33), ('XRN', 2.33), ('XQN1', 1.43), ('XQBN1', 1.84),
+           ('XRDP', 2.33), ('XRDN', 2.33), ('XQN2', 1.02), ('XQBN2', 2.34), ('XBN', 0.61)]),
+]
+
+# metal3 rails of the control nets, each at the gate row named
+RAILS = {'PRE': 'XMPRE', 'WEN': 'XGN2', 'SAE': 'XBP'}
+
+ROW_PITCH = 1.39
+TAP = 0.30
+
 
 def flatten(subckts):
     column = subckts['gc_column']
@@ -347,207 +380,260 @@ def flatten(subckts):
     return devices
 
 
+def finger_of(dev, count=1, name=None):
+    w, l = size(dev['params']['w']), size(dev['params']['l'])
+    d, g, s, b = dev['nodes']
+    return [{'name': name or dev['name'], 'w': round(w / count, 3), 'l': l, 'd': d, 'g': g, 's': s, 'b': b,
+             'kind': 'p' if 'pmos' in dev['model'] else 'n'} for _ in range(count)]
+
+
 def fingers(devices, rules):
+    # rows of every band from the array down, the matched pairs expanded A B B A between dummies
     match = rules['matching']
     by_name = {d['name']: d for d in devices}
-    rows = {'n': [], 'p': []}
-    paired = set()
-
-    def split(dev, count):
-        w, l = size(dev['params']['w']), size(dev['params']['l'])
-        d, g, s, b = dev['nodes']
-        return [{'name': dev['name'], 'w': round(w / count, 3), 'l': l, 'd': d, 'g': g, 's': s, 'b': b}
-                for _ in range(count)]
-
-    for first, second in match['pairs']:
-        a, b = by_name[first], by_name[second]
-        if a['params'] != b['params'] or a['model'] != b['model']:
-            raise RuleError(f'matched pair {first} {second} differ in size or model')
-        kind = 'p' if 'pmos' in a['model'] else 'n'
-        rail = 'VDD' if kind == 'p' else 'VSS'
-        fa, fb = split(a, 2), split(b, 2)
-        dummy = dict(fa[0], name='dummy', d=rail, g=rail, s=rail, b=rail)
-        order = {'A': iter(fa), 'B': iter(fb)}
-        rows[kind].append(dict(dummy))
-        rows[kind].extend(next(order[c]) for c in match['pattern'])
-        rows[kind].append(dict(dummy))
-        paired.update((first, second))
-    for dev in devices:
-        if dev['name'] in paired:
-            continue
-        kind = 'p' if 'pmos' in dev['model'] else 'n'
-        rows[kind].extend(split(dev, math.ceil(size(dev['params']['w']) / 2.0 - 1e-9)))
-    return rows
+    bands = []
+    for kind, entries in FLOORPLAN:
+        rows = []
+        for entry, x in entries:
+            if isinstance(entry, tuple):
+                if list(entry) not in match['pairs']:
+                    raise RuleError(f'{entry} is not a matched pair in the rules')
+                a, b = (by_name[n] for n in entry)
+                if a['params'] != b['params'] or a['model'] != b['model']:
+                    raise RuleError(f'matched pair {entry[0]} {entry[1]} differ in size or model')
+                rail = 'VDD' if kind == 'p' else 'VSS'
+                order = {'A': iter(finger_of(a, 2)), 'B': iter(finger_of(b, 2))}
+                dummy = dict(finger_of(a)[0], w=round(size(a['params']['w']) / 2, 3), name='dummy',
+                             d=rail, g=rail, s=rail, b=rail)
+                group = [dict(dummy)] + [next(order[c]) for c in match['pattern']] + [dict(dummy)]
+            else:
+                group = finger_of(by_name[entry])
+            for finger in group:
+                if finger['kind'] != kind:
+                    raise RuleError(f'{finger["name"]} is not a {kind}mos device')
+                rows.append(dict(finger, x=x))
+        bands.append((kind, rows))
+    placed = {f['name'] for _, rows in bands for f in rows}
+    missing = [d['name'] for d in devices if d['name'] not in placed]
+    if missing:
+        raise RuleError(f'devices without a place: {" ".join(missing)}')
+    return bands
 
 
 def check_matching(placed, rules):
     for first, second in rules['matching']['pairs']:
         a = [f for f in placed if f['name'] == first]
         b = [f for f in placed if f['name'] == second]
-        if [(f['w'], f['l']) for f in a] != [(f['w'], f['l']) for f in b]:
+        if not a or [(f['w'], f['l'], f['x']) for f in a] != [(f['w'], f['l'], f['x']) for f in b]:
             raise RuleError(f'{first} and {second} fingers differ')
-        centre_a = sum(f['x'] for f in a) / len(a)
-        centre_b = sum(f['x'] for f in b) / len(b)
+        centre_a = sum(f['y'] for f in a) / len(a)
+        centre_b = sum(f['y'] for f in b) / len(b)
         if abs(centre_a - centre_b) > 1e-6:
             raise RuleError(f'{first} and {second} do not share a centroid ({centre_a:.3f}, {centre_b:.3f})')
-        xs = sorted(f['x'] for f in a + b)
-        for end in (xs[0], xs[-1]):
-            neighbours = [f for f in placed if f['name'] == 'dummy' and abs(abs(f['x'] - end) - f['pitch']) < 0.5]
-            if not neighbours:
+        ys = sorted(f['y'] for f in a + b)
+        for end, step in ((ys[0], -1), (ys[-1], 1)):
+            beside = [f for f in placed if f['name'] == 'dummy' and abs(f['y'] - end - step * f['pitch']) < 1e-6
+                      and (f['w'], f['l'], f['x']) == (a[0]['w'], a[0]['l'], a[0]['x'])]
+            if not beside:
                 raise RuleError(f'{first} and {second} lack a dummy beside the finger at {end:.3f}')
 
 
-def draw_finger(canvas, finger, x0, edge, side):
-    # side is +1 when the track channel lies above the finger, -1 below
+def draw_finger(canvas, finger, x0, ya, rename):
+    # source contacts below the gate, drain above; the gate's contact sits on its net's slot
     w, l = finger['w'], finger['l']
-    gap = max(0.11, math.ceil((0.34 - l / 2) * 200 - 1e-6) / 200)
-    xs = x0 + 0.15
-    gate0 = x0 + 0.23 + gap
-    xg = gate0 + l / 2
-    xd = gate0 + l + gap + 0.08
-    x1 = xd + 0.15
-    far = edge - side * w
-    low, high = min(far, edge), max(far, edge)
-    tag = f'{finger["name"]}@{x0:.3f}'
-    canvas.box('Activ', x0, low, x1, high, tag)
-    poly_far = far - side * 0.18
-    poly_near = edge + side * 0.18
-    canvas.box('GatPoly', gate0, min(poly_far, poly_near), gate0 + l, max(poly_far, poly_near), finger['g'])
-    pad0, pad1 = sorted((edge + side * 0.18, edge + side * 0.48))
-    canvas.box('GatPoly', xg - 0.15, pad0, xg + 0.15, pad1, finger['g'])
-    gate_y = edge + side * 0.33
-    canvas.box('Cont', xg - 0.08, gate_y - 0.08, xg + 0.08, gate_y + 0.08, finger['g'])
-    canvas.box('Metal1', xg - 0.155, gate_y - 0.155, xg + 0.155, gate_y + 0.155, finger['g'])
-    count = int((w + 0.04) / 0.34 + 1e-9)
-    start = low + (w - (count * 0.34 - 0.18)) / 2
-    start = math.floor(start * 200 + 1e-6) / 200
-    ends = {}
-    for terminal, xc in (('s', xs), ('d', xd)):
-        net = finger[terminal]
+    gap = max(0.11, round((0.36 - l / 2) * 200) / 200)
+    height = 0.46 + 2 * gap + l
+    xa = x0 + finger['x']
+    tag = f'{finger["name"]}@{xa:.3f},{ya:.3f}'
+    canvas.box('Activ', xa, ya, xa + w, ya + height, tag)
+    gate = rename(finger['g'])
+    xg = x0 + SLOT[finger['g']]
+    gate0 = ya + 0.23 + gap
+    mid = gate0 + l / 2
+    if xa - 0.22 + 1e-9 >= xg:
+        canvas.box('GatPoly', xg - 0.15, gate0, xa + w + 0.18, gate0 + l, gate)
+    elif xa + w + 0.22 - 1e-9 <= xg:
+        canvas.box('GatPoly', xa - 0.18, gate0, xg + 0.15, gate0 + l, gate)
+    else:
+        raise RuleError(f'{finger["name"]} gate contact on slot {xg:.2f} falls on its activ')
+    canvas.box('GatPoly', xg - 0.15, mid - 0.15, xg + 0.15, mid + 0.15, gate)
+    canvas.cut('Cont', xg, mid, gate)
+    canvas.box('Metal1', xg - 0.155, mid - 0.155, xg + 0.155, mid + 0.155, gate)
+    canvas.cut('Via1', xg, mid, gate)
+    points = [(finger['g'], mid)]
+    count = int((w - 0.14 + 0.18) / 0.34 + 1e-9)
+    span = count * 0.34 - 0.18
+    start = round((xa + (w - span) / 2) * 200) / 200
+    for terminal, yc in (('s', ya + 0.15), ('d', ya + height - 0.15)):
+        net = rename(finger[terminal])
+        xt = x0 + SLOT[finger[terminal]]
         for i in range(count):
-            cy = start + i * 0.34
-            canvas.box('Cont', xc - 0.08, cy, xc + 0.08, cy + 0.16, net)
-        strip = max(w - 0.02, 0.45)
-        a, b = sorted((edge - side * 0.02, edge - side * strip))
-        canvas.box('Metal1', xc - 0.105, a, xc + 0.105, b, net)
-        ends[terminal] = (xc, edge - side * 0.165)
-    ends['g'] = (xg, gate_y)
-    for terminal, (x, y) in ends.items():
-        canvas.cut('Via1', x, y, finger[terminal])
-    return x1, ends
+            canvas.cut('Cont', start + i * 0.34 + 0.08, yc, net)
+        left, right = min(start - 0.05, xt - 0.15), max(start + span + 0.05, xt + 0.15)
+        if right - left < 0.45:
+            right = left + 0.45
+        canvas.box('Metal1', left, yc - 0.105, right, yc + 0.105, net)
+        canvas.cut('Via1', xt, yc, net)
+        points.append((finger[terminal], yc))
+    return height, points
 
 
-def draw_periphery(canvas, subckts, rules, left, base):
-    rows = fingers(flatten(subckts), rules)
-    zone = {'RBL': ('Metal2', 0.80), 'VDD': ('Metal4', 1.40), 'VSS': ('Metal4', 2.20), 'WBL': ('Metal2', 3.01),
-            'VREF': ('Metal4', 5.45)}
-    order = []
-    for net in ['VSS', 'VDD', 'RBL', 'WBL', 'VREF'] + [f[t] for k in 'np' for f in rows[k] for t in 'sgd']:
-        if net not in order:
-            order.append(net)
-    track = {net: base + 1.0 + i * 0.5 for i, net in enumerate(order)}
-    p_edge = base + 1.0 + (len(order) - 1) * 0.5 + 1.0
-    stubs = []
+def draw_tap(canvas, x0, y, kind):
+    # substrate ties run the full pitch and merge with the next column's, their implant overhanging the
+    # edge by its enclosure; well ties stay inside the well
+    net = 'VSS' if kind == 'p' else 'VDD'
+    if kind == 'p':
+        canvas.box('Activ', x0, y, x0 + PITCH, y + TAP, 'ptap')
+        canvas.box('pSD', x0 - 0.03, y - 0.03, x0 + PITCH + 0.03, y + TAP + 0.03)
+        contacts = [0.25 + 0.5 * i for i in range(10)]
+    else:
+        canvas.box('Activ', x0 + 0.3, y, x0 + PITCH - 0.3, y + TAP, 'ntap')
+        contacts = [0.45 + 0.5 * i for i in range(9)]
+    for cx in contacts:
+        canvas.cut('Cont', x0 + cx, y + 0.15, net)
+    canvas.box('Metal1', x0, y + 0.02, x0 + PITCH, y + 0.28, net)
+    canvas.cut('Via1', x0 + SLOT[net], y + 0.15, net)
+    canvas.box('Metal3', x0, y, x0 + PITCH, y + 0.3, net)
+    canvas.cut('Via2', x0 + SLOT[net], y + 0.15, net)
+    return y + 0.15
+
+
+def draw_periphery(canvas, subckts, rules, x0, rename):
+    # placed from the bottom edge (y = 0) up; returns the height at which the array starts
+    bands = fingers(flatten(subckts), rules)
+    points = []
     placed = []
-    extent = {}
-    for kind, edge, side in (('n', base, 1), ('p', p_edge, -1)):
-        x = left
-        for finger in rows[kind]:
-            x1, ends = draw_finger(canvas, finger, x, edge, side)
-            finger.update(kind=kind, x=x, pitch=x1 + 0.36 - x)
-            placed.append(finger)
-            for terminal, (tx, ty) in ends.items():
-                stubs.append((finger[terminal], tx, ty, kind))
-            x = x1 + 0.36
-        extent[kind] = x - 0.36
+    rails = {'VDD': [], 'VSS': []}
+    gate_y = {}
+    y = 0.3
+    rails['VSS'].append(draw_tap(canvas, x0, y, 'p'))
+    top = y + TAP
+    for index, (kind, rows) in enumerate(reversed(bands)):
+        if kind == 'p':
+            well = top + 0.3
+            rails['VDD'].append(draw_tap(canvas, x0, well + 0.3, 'n'))
+            top = well + 0.6
+            ya = top + 0.36
+        else:
+            ya = top + 0.21
+        first = ya
+        for finger in reversed(rows):
+            height, terminals = draw_finger(canvas, finger, x0, ya, rename)
+            placed.append(dict(finger, y=ya, pitch=ROW_PITCH))
+            points.extend(terminals)
+            gate_y.setdefault(finger['name'], terminals[0][1])
+            ya += ROW_PITCH
+        top = ya - ROW_PITCH + height
+        if kind == 'p':
+            canvas.box('pSD', x0, first - 0.18, x0 + PITCH, top + 0.18)
+            rails['VDD'].append(draw_tap(canvas, x0, top + 0.36, 'n'))
+            top += 0.36 + TAP + 0.3
+            canvas.box('NWell', x0, well, x0 + PITCH, top)
+            top += 0.3
+            rails['VSS'].append(draw_tap(canvas, x0, top, 'p'))
+        else:
+            rails['VSS'].append(draw_tap(canvas, x0, top + 0.21, 'p'))
+            top += 0.21
+        top += TAP
     check_matching(placed, rules)
 
-    # taps
-    n_far = base - max(f['w'] for f in rows['n'])
-    p_far = p_edge + max(f['w'] for f in rows['p'])
-    p_rail = p_far + 0.3 + 0.13
-    n_rail = n_far - 0.35 - 0.03 - 0.36
-    for y0, net, kind, x0, x1 in ((p_rail, 'VDD', 'p', 1.0, extent['p']),
-                                  (n_rail, 'VSS', 'n', 1.8, extent['n'])):
-        canvas.box('Activ', x0, y0, x1, y0 + 0.36, f'tap_{kind}')
-        for i in range(int((x1 - x0 - 0.14) // 0.5) + 1):
-            cx = x0 + 0.15 + i * 0.5
-            if cx + 0.15 <= x1:
-                canvas.box('Cont', cx - 0.08, y0 + 0.10, cx + 0.08, y0 + 0.26, net)
-        canvas.box('Metal1', x0 + 0.02, y0 + 0.05, x1 - 0.02, y0 + 0.31, net)
-    canvas.box('pSD', left - 0.3, p_edge - 0.3, extent['p'] + 0.3, p_far + 0.3)
-    canvas.box('NWell', 0.76, p_edge - 0.31, extent['p'] + 0.31, p_rail + 0.36 + 0.24)
-    canvas.box('pSD', 1.77, n_rail - 0.03, extent['n'] + 0.03, n_rail + 0.39)
-
-    # channel
-    for net, x, y, kind in stubs:
-        if kind == 'p':
-            canvas.box('Metal2', x - 0.1, track[net] - 0.145, x + 0.1, y + 0.145, net)
-            canvas.cut('Via2', x, track[net], net)
-        else:
-            canvas.pad('Metal2', x, y, net, 'down')
-            canvas.cut('Via2', x, y, net)
-            canvas.pad('Metal3', x, y, net, 'down')
-            canvas.cut('Via3', x, y, net)
-            canvas.box('Metal4', x - 0.1, y - 0.145, x + 0.1, track[net] + 0.145, net)
-            canvas.cut('Via3', x, track[net], net)
-    for net, y in track.items():
-        xs = [x for n, x, _, _ in stubs if n == net]
-        if net in zone:
-            xs.append(zone[net][1])
-        canvas.box('Metal3', min(xs) - 0.145, y - 0.1, max(max(xs) + 0.145, min(xs) + 0.6), y + 0.1, net)
-        if '.' not in net and net != 'ZERO':
-            canvas.label('Metal3', min(xs), y, net)
-    return {'track': track, 'zone': zone, 'p_top': p_rail + 0.6, 'n_rail': n_rail, 'extent': extent,
-            'placed': placed}
+    for net, device in RAILS.items():
+        canvas.box('Metal3', x0, gate_y[device] - 0.1, x0 + PITCH, gate_y[device] + 0.1, net)
+        canvas.cut('Via2', x0 + SLOT[net], gate_y[device], net)
+        points.append((net, gate_y[device]))
+    for net in ('VDD', 'VSS'):
+        points.extend((net, y) for y in rails[net])
+    return {'top': top, 'points': points, 'rails': rails, 'gate_y': gate_y}
 
 
-def connect(canvas, periphery, y_array):
-    track, zone = periphery['track'], periphery['zone']
-    p_mid = periphery['p_top'] - 0.6 + 0.18
-    n_mid = periphery['n_rail'] + 0.18
-    for net in ('RBL', 'WBL'):
-        x = zone[net][1]
-        canvas.box('Metal2', x - 0.1, track[net] - 0.145, x + 0.1, y_array, net)
-        canvas.cut('Via2', x, track[net], net)
-    x = zone['VDD'][1]
-    canvas.box('Metal4', x - 0.1, track['VDD'] - 0.145, x + 0.1, y_array, 'VDD')
-    canvas.cut('Via3', x, track['VDD'], 'VDD')
-    canvas.via(x, p_mid, 1, 4, 'VDD')
-    x = zone['VSS'][1]
-    canvas.cut('Via4', x, y_array - 0.1, 'VSS')
-    canvas.box('Metal4', x - 0.1, track['VSS'] - 0.145, x + 0.1, y_array - 0.005 + 0.05, 'VSS')
-    canvas.cut('Via3', x, track['VSS'], 'VSS')
-    canvas.cut('Via1', x, n_mid, 'VSS')
-    canvas.box('Metal2', x - 0.1, n_mid - 0.145, x + 0.1, track['VSS'] + 0.145, 'VSS')
-    canvas.cut('Via2', x, track['VSS'], 'VSS')
+def draw_tracks(canvas, x0, points, rename):
+    # one metal2 line a net, over the y range of its connections; vdd and vss split by band
+    spans = {}
+    for net, y in points:
+        spans.setdefault(net, []).append(y)
+    for net, ys in spans.items():
+        ys = sorted(ys)
+        groups = [[ys[0]]]
+        for y in ys[1:]:
+            if net in ('VDD', 'VSS') and y - groups[-1][-1] > 10 * ROW_PITCH:
+                groups.append([y])
+            else:
+                groups[-1].append(y)
+        for group in groups:
+            low, high = group[0] - 0.145, group[-1] + 0.145
+            if high - low < 0.72:
+                low, high = (low + high) / 2 - 0.36, (low + high) / 2 + 0.36
+            low, high = math.floor(low * 200 + 1e-6) / 200, math.ceil(high * 200 - 1e-6) / 200
+            x = x0 + SLOT[net]
+            canvas.box('Metal2', x - 0.1, low, x + 0.1, high, rename(net))
 
 
-def draw_decap(canvas, cap, periphery):
-    # plate tied to the nmos row's substrate tap
+def draw_decap(canvas, cap, x0, y_array):
+    # mim on the full pitch under the array; the plate overhangs both column edges, where it merges
+    # with the next column's plate, because 4.4 um of mim and 0.6 um of enclosure a side exceed the pitch
     w, l = size(cap['params']['w']), size(cap['params']['l'])
-    enclosure = canvas.rules['enclosure']['Metal5_MIM']['value']
-    x0 = 6.0
-    n_mid = periphery['n_rail'] + 0.18
-    top = n_mid + 1.0
-    bottom = top - l - 2 * enclosure
     top_net, bottom_net = cap['nodes']
-    canvas.box('Metal5', x0, bottom, x0 + l + 2 * enclosure, top, bottom_net)
-    canvas.box('MIM', x0 + enclosure, bottom + enclosure, x0 + enclosure + w, top - enclosure, top_net)
-    via_x = x0 + enclosure + 0.36
-    y = bottom + enclosure + 0.36
-    while y + 0.42 <= top - enclosure - 0.36 + 1e-9:
-        canvas.box('Vmim', via_x, y, via_x + 0.42, y + 0.42, top_net)
+    enclosure = canvas.rules['enclosure']['Metal5_MIM']['value']
+    mim_x = x0 + (PITCH - w) / 2
+    mim_top = y_array - enclosure
+    mim_bottom = mim_top - l
+    canvas.box('MIM', mim_x, mim_bottom, mim_x + w, mim_top, top_net)
+    plate_bottom = mim_bottom - enclosure
+    canvas.box('Metal5', mim_x - enclosure, plate_bottom, mim_x + w + enclosure, y_array, bottom_net)
+
+    # top plate to a metal5 strip below the plate, through topmetal1
+    centre = plate_bottom - 0.25 - 0.31
+    canvas.box('Metal5', x0, centre - 0.31, x0 + PITCH, centre + 0.31, top_net)
+    via_x = x0 + PITCH / 2
+    canvas.box('TopVia1', via_x - 0.21, centre - 0.21, via_x + 0.21, centre + 0.21, top_net)
+    y = mim_bottom + 0.36
+    for _ in range(8):
+        canvas.box('Vmim', via_x - 0.21, y, via_x + 0.21, y + 0.42, top_net)
         y += 0.84
-    island = x0 - 0.24 - 0.62
-    canvas.box('TopMetal1', island - 0.32, bottom + enclosure + 0.0, via_x + 0.84, top - enclosure, top_net)
-    canvas.box('Metal5', island, top - 3.0, island + 0.62, top + 0.3, top_net)
-    canvas.box('TopVia1', island + 0.1, top - 2.5, island + 0.52, top - 2.08, top_net)
-    x = periphery['zone'][top_net][1]
-    canvas.cut('Via4', x, top, top_net)
-    canvas.box('Metal4', x - 0.1, top - 0.145, x + 0.1, periphery['track'][top_net] + 0.145, top_net)
-    canvas.cut('Via3', x, periphery['track'][top_net], top_net)
-    canvas.via(10.0, n_mid, 1, 5, bottom_net)
+    tm1 = canvas.rules['width']['TopMetal1']['value']
+    canvas.box('TopMetal1', via_x - tm1 / 2, centre - 0.63, via_x + tm1 / 2, y - 0.42 + 0.36, top_net)
+
+    # strip down to the metal3 rail and the input pair's slot
+    canvas.cut('Via4', x0 + SLOT[top_net], centre, top_net)
+    canvas.pad('Metal4', x0 + SLOT[top_net], centre, top_net)
+    canvas.cut('Via3', x0 + SLOT[top_net], centre, top_net)
+    canvas.box('Metal3', x0, centre - 0.1, x0 + PITCH, centre + 0.1, top_net)
+    canvas.cut('Via2', x0 + SLOT[top_net], centre, top_net)
+    return centre
+
+
+def draw_column(canvas, subckts, rules, cell, rows, x0=0.0, suffix=''):
+    rename = (lambda net: net) if not suffix else \
+        (lambda net: net if net in SHARED else f'{net}{suffix}')
+    periphery = draw_periphery(canvas, subckts, rules, x0, rename)
+    y_array = math.ceil((periphery['top'] + 1.0) * 100 - 1e-6) / 100
+    draw_array(canvas, x0, y_array, cell, rows, rename)
+    points = periphery['points'] + [('RBL', y_array - 0.1), ('WBL', y_array - 0.1), ('D', 0.145), ('Q', 0.145)]
+    decap = next(i for i in subckts['gc_column']['instances'] if i['model'] == 'cap_cmim')
+    points.append(('VREF', draw_decap(canvas, decap, x0, y_array)))
+    draw_tracks(canvas, x0, points, rename)
+
+    # vdd spine of the array onto the upper well tie's rail, vss spine from the lowest tie up to the plate
+    vdd_x = x0 + 1.40
+    vdd_y = max(periphery['rails']['VDD'])
+    canvas.box('Metal4', vdd_x - 0.1, vdd_y - 0.145, vdd_x + 0.1, y_array, 'VDD')
+    canvas.cut('Via3', vdd_x, vdd_y, 'VDD')
+    vss_x = x0 + 3.0
+    vss = periphery['rails']['VSS']
+    canvas.box('Metal4', vss_x - 0.1, min(vss) - 0.145, vss_x + 0.1, max(vss) + 0.145, 'VSS')
+    for y in vss:
+        canvas.cut('Via3', vss_x, y, 'VSS')
+    canvas.cut('Via4', vss_x, max(vss), 'VSS')
+
+    if not suffix:
+        for net in ('PRE', 'WEN', 'SAE'):
+            canvas.label('Metal3', x0 + 0.15, periphery['gate_y'][RAILS[net]], net)
+        canvas.label('Metal3', x0 + 0.15, points[-1][1], 'VREF')
+        canvas.label('Metal3', x0 + 0.15, max(periphery['rails']['VDD']), 'VDD')
+        canvas.label('Metal3', x0 + 0.15, max(vss), 'VSS')
+        canvas.label('Metal2', x0 + SLOT['D'], 0.145, 'D')
+        canvas.label('Metal2', x0 + SLOT['Q'], 0.145, 'Q')
+    return {'y_array': y_array, 'height': y_array + rows * 3.28}
 
 
 def main(argv):
@@ -575,22 +661,19 @@ def main(argv):
     single.layout.write(str(out.parent / 'gc_cell.gds'))
     print(f'layout: wrote {out.parent / "gc_cell.gds"}')
 
-    canvas = Canvas(rules, 'gc_column')
-    try:
-        periphery = draw_periphery(canvas, subckts, rules, 7.0, 20.0)
-        y_array = periphery['p_top'] + 2.0
-        y_array = math.ceil(y_array * 100) / 100
-        draw_array(canvas, y_array, cell, rows)
-        connect(canvas, periphery, y_array)
-        decap = next(i for i in column['instances'] if i['model'] == 'cap_cmim')
-        draw_decap(canvas, decap, periphery)
-        canvas.finish()
-    except RuleError as error:
-        print(f'layout: rule violation: {error}', file=sys.stderr)
-        return 1
-    out.parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(out))
-    print(f'layout: wrote {out}')
+    # the column, then two columns abutted, which must pass the same checks with their own nets apart
+    for name, columns in (('gc_column', 1), ('gc_column_pair', 2)):
+        canvas = Canvas(rules, name)
+        try:
+            for index in range(columns):
+                draw_column(canvas, subckts, rules, cell, rows, index * PITCH, f'_{index}' if columns > 1 else '')
+            canvas.finish()
+        except RuleError as error:
+            print(f'layout: rule violation in {name}: {error}', file=sys.stderr)
+            return 1
+        path = out if columns == 1 else out.parent / f'{name}.gds'
+        canvas.layout.write(str(path))
+        print(f'layout: wrote {path}')
     return 0
 
 
