@@ -97,28 +97,76 @@ def test_gain_cell_is_written_with_its_ports(tmp_path):
     assert labels == {'WWL', 'WBL', 'RWL', 'RBL', 'VDD', 'VSS'}
 
 
-def test_pairs_are_placed_around_one_centroid_with_dummies():
+def periphery_subckts():
     spice = ROOT / 'spice'
-    subckts = column.read_subckts(spice / 'gc_column.spice', spice / 'sense_amp.spice',
-                                  spice / 'write_driver.spice')
-    rows = column.fingers(column.flatten(subckts), RULES)
-    names = [f['name'] for f in rows['p']][:6]
-    assert names == ['dummy', 'XIP', 'XIN', 'XIN', 'XIP', 'dummy']
-    placed = [dict(f, x=i * 1.5, pitch=1.5) for kind in 'np' for i, f in enumerate(rows[kind])]
+    return column.read_subckts(spice / 'gc_column.spice', spice / 'sense_amp.spice', spice / 'write_driver.spice')
+
+
+def test_pairs_are_placed_around_one_centroid_with_dummies():
+    bands = column.fingers(column.flatten(periphery_subckts()), RULES)
+    kinds = [kind for kind, _ in bands]
+    assert kinds == ['n', 'p', 'n']
+    names = [f['name'] for f in bands[1][1]]
+    first = names.index('XIP') - 1
+    assert names[first:first + 6] == ['dummy', 'XIP', 'XIN', 'XIN', 'XIP', 'dummy']
+    placed = [dict(f, y=-i * 1.39, pitch=1.39) for _, rows in bands for i, f in enumerate(rows)]
     column.check_matching(placed, RULES)
 
 
+def stack(names, pitch=1.39):
+    return [{'name': n, 'w': 1.0, 'l': 0.5, 'x': 1.02, 'y': i * pitch, 'pitch': pitch} for i, n in enumerate(names)]
+
+
+def pair_rules():
+    return dict(RULES, matching=dict(RULES['matching'], pairs=[['XIP', 'XIN']]))
+
+
 def test_offset_centroid_is_refused():
-    fingers = [{'name': n, 'w': 1.0, 'l': 0.5, 'x': x, 'pitch': 1.5}
-               for n, x in (('dummy', 0), ('XIP', 1.5), ('XIP', 3.0), ('XIN', 4.5), ('XIN', 6.0), ('dummy', 7.5))]
-    rules = dict(RULES, matching=dict(RULES['matching'], pairs=[['XIP', 'XIN']]))
+    fingers = stack(['dummy', 'XIP', 'XIP', 'XIN', 'XIN', 'dummy'])
     with pytest.raises(column.RuleError, match='centroid'):
-        column.check_matching(fingers, rules)
+        column.check_matching(fingers, pair_rules())
+    with pytest.raises(column.RuleError, match='centroid'):
+        column.check_matching(stack(['dummy', 'XIN', 'XIN', 'XIP', 'XIP', 'dummy']), pair_rules())
 
 
 def test_missing_dummy_is_refused():
-    fingers = [{'name': n, 'w': 1.0, 'l': 0.5, 'x': x, 'pitch': 1.5}
-               for n, x in (('XIP', 1.5), ('XIN', 3.0), ('XIN', 4.5), ('XIP', 6.0), ('dummy', 7.5))]
-    rules = dict(RULES, matching=dict(RULES['matching'], pairs=[['XIP', 'XIN']]))
     with pytest.raises(column.RuleError, match='dummy'):
-        column.check_matching(fingers, rules)
+        column.check_matching(stack(['XIP', 'XIN', 'XIN', 'XIP', 'dummy']), pair_rules())
+    with pytest.raises(column.RuleError, match='dummy'):
+        column.check_matching(stack(['dummy', 'XIP', 'XIN', 'XIN', 'XIP']), pair_rules())
+
+
+def test_fingers_moved_across_the_column_are_refused():
+    fingers = stack(['dummy', 'XIP', 'XIN', 'XIN', 'XIP', 'dummy'])
+    fingers[2]['x'] = 1.43
+    with pytest.raises(column.RuleError, match='differ'):
+        column.check_matching(fingers, pair_rules())
+
+
+def test_gate_contact_on_its_own_activ_is_refused():
+    finger = {'name': 'XIP', 'w': 1.0, 'l': 0.5, 'x': 0.61, 'd': 'XSA.source_p', 'g': 'RBL', 's': 'VDD'}
+    with pytest.raises(column.RuleError, match='falls on its activ'):
+        column.draw_finger(canvas(), finger, 0, 0, lambda net: net)
+
+
+def test_two_columns_abut_at_the_pitch(tmp_path):
+    assert column.main(['column.py', str(tmp_path / 'gc_column.gds')]) == 0
+    layout = column.db.Layout()
+    layout.read(str(tmp_path / 'gc_column.gds'))
+    top = layout.top_cell()
+    metal3 = layout.find_layer(30, 0)
+    box = top.dbbox_per_layer(metal3)
+    assert box.left == pytest.approx(0) and box.right == pytest.approx(column.PITCH)
+    pair = column.db.Layout()
+    pair.read(str(tmp_path / 'gc_column_pair.gds'))
+    assert pair.top_cell().dbbox().width() == pytest.approx(top.dbbox().width() + column.PITCH)
+
+
+def test_abutment_with_a_column_moved_in_is_refused():
+    subckts = column.read_subckts(ROOT / 'spice/gc_column.spice', ROOT / 'spice/gc_cell.spice',
+                                  ROOT / 'spice/sense_amp.spice', ROOT / 'spice/write_driver.spice')
+    cell = {i['name']: i for i in subckts['gc_cell']['instances']}
+    c = canvas()
+    column.draw_column(c, subckts, RULES, cell, 16, 0.0, '_0')
+    with pytest.raises(column.RuleError):
+        column.draw_column(c, subckts, RULES, cell, 16, column.PITCH - 0.2, '_1')
