@@ -332,17 +332,19 @@ def draw_array(canvas, x0, y0, cell, rows, rename):
 PITCH = 5.0
 SHARED = ('PRE', 'SAE', 'WEN', 'VREF', 'VDD', 'VSS')
 
-# metal2 slot of every periphery net; nets that share a slot never overlap in y
+# metal2 slot of every periphery net; nets that share a slot never overlap in y. Each latch node has its
+# own leg's drain line on one side and the other latch node on the other, so that the coupling between
+# neighbouring lines is the same for both halves, and sae_b is kept away from both drain lines.
 SLOT = {
     'PRE': 0.39, 'VREF': 0.39, 'SAE': 0.39,
     'RBL': 0.80, 'Q': 0.80,
-    'XWD.stack': 1.21, 'XSA.source_p': 1.21, 'XSA.out_p': 1.21,
-    'WEN': 1.62, 'XSA.source_n': 1.62, 'XSA.out_n': 1.62,
-    'XSA.drain_p': 2.03,
+    'XWD.stack': 1.21, 'XSA.drain_p': 1.21,
+    'WEN': 1.62, 'XSA.source_p': 1.62, 'XSA.out_p': 1.62,
+    'XSA.source_n': 2.03, 'XSA.out_n': 2.03,
     'XSA.drain_n': 2.44,
-    'XSA.sae_b': 2.85,
+    'ZERO': 2.85,
     'WBL': 3.01,
-    'ZERO': 3.26,
+    'XSA.sae_b': 3.26,
     'XWD.data_n': 3.67, 'XSA.q_stack': 3.67, 'XSA.qb_stack': 3.67,
     'VDD': 4.08, 'VSS': 4.08,
     'D': 4.49,
@@ -352,10 +354,10 @@ SLOT = {
 FLOORPLAN = [
     ('n', [('XMPRE', 0.61), ('XGN2', 1.84), ('XGN1', 3.77), ('XON', 2.45)]),
     ('p', [('XOP', 1.45), ('XGP1', 3.77), ('XGP2', 1.84), (('XIP', 'XIN'), 1.02), (('XSP', 'XSN'), 0.61),
-           (('XLPP', 'XLPN'), 1.84), ('XBP', 0.61), ('XQP1', 1.43), ('XQP2', 1.02), ('XQBP1', 1.84),
-           ('XQBP2', 2.04)]),
-    ('n', [(('XLNP', 'XLNN'), 1.84), ('XRP', 2.33), ('XRN', 2.33), ('XQN1', 1.43), ('XQBN1', 1.84),
-           ('XRDP', 2.33), ('XRDN', 2.33), ('XQN2', 1.02), ('XQBN2', 2.34), ('XBN', 0.61)]),
+           (('XLPP', 'XLPN'), 2.25), ('XBP', 0.61), ('XQP1', 1.84), ('XQP2', 1.02), ('XQBP1', 2.25),
+           ('XQBP2', 1.63)]),
+    ('n', [(('XLNP', 'XLNN'), 2.25), ('XRP', 2.74), ('XRN', 2.74), ('XQN1', 1.84), ('XQBN1', 2.25),
+           ('XRDP', 2.74), ('XRDN', 2.74), ('XQN2', 1.02), ('XQBN2', 1.93), ('XBN', 0.61)]),
 ]
 
 # metal3 rails of the control nets, each at the gate row named
