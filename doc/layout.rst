@@ -7,20 +7,22 @@ The periphery holds the predischarge device, the sense amplifier, the write driv
 share of the VREF decoupling. The layout is written by ``layout/column.py``, a klayout.db script
 that reads ``spice/gc_column.spice`` and the leaf netlists it instantiates, takes every width,
 space, enclosure and matching rule from ``layout/rules.json``, and stops with the rule's name when
-a placement breaks one. ``make layout`` writes ``build/gds/gc_column.gds`` and
-``build/gds/gc_cell.gds``. The second holds one gain cell alone, drawn by the same function that
-places the sixteen cells of the column, so the cell is checked, extracted and simulated as its own
+a placement breaks one. ``make layout`` writes ``build/gds/gc_column.gds``,
+``build/gds/gc_cell.gds`` and ``build/gds/gc_column_pair.gds`` (two columns abutted). The second
+holds one gain cell alone, drawn by the same function that places the sixteen cells of the column, so the cell is checked, extracted and simulated as its own
 block wherever a testbench instantiates it outside the column.
 
 .. image:: layout_column.png
-   :width: 40%
+   :width: 30%
 
 .. image:: layout_cell.png
    :width: 40%
 
-The pictures are made by
-``python3 layout/render.py build/gds/CELL.gds doc/PICTURE.png $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp``
-with CELL gc_column or gc_cell.
+The first picture shows the periphery of two abutted columns (``build/gds/gc_column_pair.gds``,
+which the script writes beside the column), the second one gain cell. They are made by
+``python3 layout/render.py build/gds/gc_column_pair.gds doc/layout_column.png LYP 1200 -0.4 -0.2 10.4 71``
+and ``python3 layout/render.py build/gds/gc_cell.gds doc/layout_cell.png LYP``, where LYP is
+``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp``.
 
 Floorplan
 ---------
@@ -31,23 +33,53 @@ Floorplan
    * - Layer
      - Use
    * - Metal1
-     - device wiring, the storage node inside the cell, tap rails
+     - device wiring, the storage node inside the cell, tap rails across the column
    * - Metal2
-     - RBL and WBL along the column, PMOS-row stubs into the channel
+     - RBL and WBL along the column, one line a periphery net (its slot)
    * - Metal3
-     - WWL and RWL across each cell, the periphery's tracks (one a net)
+     - WWL and RWL across each cell, the periphery's PRE, WEN, SAE, VREF and supply rails
    * - Metal4
-     - VDD along the column, NMOS-row stubs into the channel
+     - VDD along the array, a VSS spine through the periphery
    * - Metal5
-     - MIM bottom plates on VSS, one continuous plate under the column
+     - MIM bottom plates on VSS, continuous along the array and over the periphery
    * - TopMetal1
-     - MIM top plates, each strapped to its storage node through a Metal5 island
+     - MIM top plates, the storage nodes' straps and the VREF strap
 
-Row k of the array is placed at 3.28 k um above the array's origin, with row 0 nearest the
-periphery. The periphery is a PMOS row above a channel of Metal3 tracks and an NMOS row below it,
-each finger reaching its net's track by a stub, with the VREF MIM (11.2 by 11.2 um) under the NMOS
-row. Bitlines, supplies and VREF enter the channel at its left end, beside the rows. The whole
-column occupies 47.7 by 84.2 um.
+The column is 5.00 um wide and 120.26 um tall: the periphery takes the lowest 67.78 um and row k of
+the array is placed at 67.78 + 3.28 k um, with row 0 nearest the periphery. Every shape lies
+inside the 5.00 um pitch except the VREF MIM's bottom plate and the substrate ties' pSD, which
+overhang each edge and merge with the next column's, so sixteen columns abut side by side into the
+16 by 16 array. The array takes 16.4 um2 a bit, and the whole column 37.6 um2 a bit (the first,
+47.7 um wide periphery gave 251 um2).
+
+Periphery
+---------
+
+The periphery is three bands stacked down the column: an NMOS band under the array with the
+predischarge device and the write driver's NMOS, an NWell band with every PMOS device, and an NMOS
+band with the latch's, reset and NOR-latch NMOS devices and the enable buffer's NMOS. Each band has
+a tie row at both ends, run across the full pitch with its Metal1 and Metal3 rails, so the supplies
+connect by abutment. Every device is one finger a row, with its gate running across the column and
+its width along it, source contacts below the gate and drain contacts above. The rows are 1.39 um
+apart, and the gate is placed 0.295 to 0.11 um further from the contacts than the minimum for short
+gates, so that a source or drain strip can pass under the gate's contact pad of its own row.
+
+Every periphery net has a Metal2 slot, a fixed x position that it keeps over its whole y range, and
+nets that never overlap in y share a slot. A gate is contacted on its net's slot beside the finger,
+and source and drain strips run along the row on Metal1 to their nets' slots. RBL and WBL run
+straight down from the array on their own slots, and RBL is the input pair's gate line. PRE, WEN
+and SAE are Metal3 rails across the pitch at the rows of the devices they drive. D and Q leave at
+the bottom edge on Metal2.
+
+The latch lines are placed drain_p, out_p, out_n, drain_n, with Q and ZERO outside the two drain
+lines and sae_b beyond ZERO, so that both halves of the latch see the same coupling to their
+neighbours (see the note on latch nodes pulled by neighbouring lines).
+
+The VREF MIM (4.4 by 28.4 um) lies above the upper bands, 0.6 um from the neighbouring column's
+MIM (MIM.b). Its Metal5 plate overhangs each column edge by 0.3 um to give the 0.6 um enclosure
+(MIM.c) within a single column, and merges with the plate of the array above it. A TopMetal1 strap
+takes the top plate down to a Metal5 strip below the plate, which a via stack joins to the VREF
+rail on Metal3.
 
 Cell
 ----
@@ -75,8 +107,7 @@ Each cell has its own NWell tie on VDD and substrate tie on VSS, so no tap rows 
 RBL and WBL (Metal2), the VDD spine (Metal4), the VSS plate (Metal5), the NWell strip and the
 ThickGateOx region are drawn over the full pitch of every cell, and the word lines (Metal3) over its
 full width, so cells connect by abutment in both directions. Two cells side by side and two stacked
-pass the script's own space checks (``tests/test_column.py``); the kit's DRC has been run on the
-column and on one cell, not on a two-dimensional array. Both
+pass the script's own space checks (``tests/test_column.py``). Both
 devices and both ties lie under one ThickGateOx region. The MIM is contacted by Vmim on its top
 plate. TopMetal1 carries the storage node to a TopVia1 on a Metal5 island, and a via stack takes it
 down to the Metal1 strap between MW's drain and MR's gate.
@@ -84,32 +115,33 @@ down to the Metal1 strap between MW's drain and MR's gate.
 Sense amplifier matching
 ------------------------
 
-Every device is drawn as fingers of at most 2 um. The four pairs that set the offset are split into
-two fingers a side and placed A B B A with a dummy finger of the same size at each end, so each pair
-shares a centroid and sees the same neighbours. The script checks the centroids and the dummies
-after placing.
+The four pairs that set the offset are split into two fingers a side and placed A B B A down the
+column, one finger a row, with a dummy finger of the same size and x position in the row above and
+below the group. Each pair then shares a centroid and every finger sees the same neighbours. The
+script checks the centroids, the sizes and positions of the fingers, and the dummies after placing.
 
 .. list-table::
    :header-rows: 1
 
    * - Pair
      - Finger (um)
-     - Row
+     - Band
    * - XIP, XIN (input pair)
      - 1.0 / 0.5
-     - PMOS
+     - NWell
    * - XSP, XSN (clock switches)
      - 2.0 / 0.13
-     - PMOS
+     - NWell
    * - XLPP, XLPN (latch)
      - 1.0 / 0.2
-     - PMOS
+     - NWell
    * - XLNP, XLNN (latch)
      - 0.75 / 0.3
-     - NMOS
+     - lower NMOS
 
-Dummy gates, sources and drains are tied to their row's rail. LVS drops them, and the extracted
-netlist keeps them as off devices.
+Dummy gates, sources and drains are tied to their band's rail. LVS drops them, and the extracted
+netlist keeps them as off devices. The unpaired devices are drawn as one finger of their full
+width, the widest being the enable buffer's PMOS (4.0 um).
 
 Rule checks
 -----------
@@ -179,27 +211,27 @@ From ``signoff run signoff/gc_column.toml`` (capacitance-only extraction):
    * - LVS
      - match on gc_column and gc_cell
    * - Extraction
-     - 251.0 fF of wiring in gc_column (RBL 24.1 fF, WBL 20.9 fF, latch nodes 32.5 and
-       33.3 fF), 4.5 fF in gc_cell
+     - 182.8 fF of wiring in gc_column (RBL 14.1 fF, latch nodes 15.6 and 15.8 fF, of which 6.7 fF
+       between them), 4.5 fF in gc_cell
    * - Own check (LU.b, wide-line spacing)
-     - pass
+     - pass on gc_column, gc_cell and two abutted columns
    * - Planted fault (tie implant removed)
      - caught by the own check
    * - Read access at slow, extracted column and extracted row cells
-     - 6.43 ns (at most 8 ns), against 4.64 ns on the schematic
+     - 5.34 ns (at most 8 ns), against 4.64 ns on the schematic
    * - Verdict
      - SIGNOFF PASS
+
+Every check the script makes while placing, and ``scripts/rulecheck.py``, also pass on two columns
+abutted at the pitch (``build/gds/gc_column_pair.gds``), where each column's own nets carry their
+own names. The kit's DRC decks (main, front end and maximal) were run by hand on that pair and gave
+0 violations. It is not part of the sign-off run.
 
 The access testbench holds the extracted column and fifteen extracted gain cells on row 0. Its
 timing generator and word-line drivers stay schematic, are not listed in ``gc_column.toml`` and
 are included by the deck itself.
 
 The same testbench in the macro's models configuration (``signoff sim signoff/hilgem.toml access
---corner slow``), where every gain cell is the extracted gc_cell, gives 6.44 ns of read access and a
-refresh cycle of 21.3 ns, above the 18 ns of the macro's own row (see the note on the refresh cycle
+--corner slow``), where every gain cell is the extracted gc_cell, gives 5.40 ns of read access and a
+refresh cycle of 21.1 ns, above the 18 ns of the macro's own row (see the note on the refresh cycle
 with the extracted column).
-
-The periphery is 47.7 um wide and is not pitch-matched to the 5 um column, so sixteen drawn columns
-can't abut as they stand. Its single channel also gives each latch node about 33 fF of track, the
-largest wiring load of the periphery. Extraction adds 1.8 ns to read access in all. A pitch-matched
-periphery is not drawn yet.

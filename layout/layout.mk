@@ -2,7 +2,7 @@
 
 layout: build/gds/gc_column.gds
 
-build/gds/gc_cell.gds: build/gds/gc_column.gds
+build/gds/gc_cell.gds build/gds/gc_column_pair.gds: build/gds/gc_column.gds
 
 build/gds/gc_column.gds: layout/column.py layout/rules.json spice/gc_column.spice spice/gc_cell.spice spice/sense_amp.spice spice/write_driver.spice
 	python3 layout/column.py $@
@@ -11,5 +11,6 @@ build/gds/gc_column.gds: layout/column.py layout/rules.json spice/gc_column.spic
 rulecheck: build/gds/gc_column.gds
 	python3 scripts/rulecheck.py build/gds/gc_column.gds
 	python3 scripts/rulecheck.py build/gds/gc_cell.gds
+	python3 scripts/rulecheck.py build/gds/gc_column_pair.gds
 
 unit: rulecheck

@@ -8,12 +8,14 @@ its own, this run did not finish at all: ngspice stopped at 445.9 ns, inside the
 
 ## Cause
 
-Not confirmed. The extracted column puts about 33 fF of wiring on each sense-amplifier latch node
-(out_p, out_n), where the schematic has none, which slows the latch decision that the
-predischarge and the write-back wait for. A cycle above 19.65 ns also meets the late-DONE hazard of
-the first landing's review (R18).
+Not confirmed. The first drawn column put about 33 fF of wiring on each sense-amplifier latch node
+(out_p, out_n), and that was the first suspect. The pitch-matched periphery cut the latch nodes to
+about 16 fF each and read access at slow from 6.44 to 5.40 ns, yet the refresh cycle stayed at
+21.1 ns, so the latch wiring is not what sets it. The cycle from GO to DONE runs through the timing
+generator, the write word-line driver and its replica, which are schematic in this testbench. A
+cycle above 19.65 ns also meets the late-DONE hazard of the first landing's review (R18).
 
 ## Fix
 
-Not made yet. A pitch-matched periphery keeps the latch nodes within the column's width, which
-removes most of that wiring; the cycle must be measured again on it.
+Not made. The cycle must be split by block on the extracted column (predischarge release, read,
+write pulse, replica word-line fall, DONE) to find the part that grew past the schematic's figure.
