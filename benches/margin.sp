@@ -106,14 +106,14 @@ while finished = 0
   let out_n = -1
   let rbl = -1
   meas tran q_read find v(q) at=$&settled
-  meas tran out_p find v(xrig.xcol.xsa.out_p) at=$&settled
-  meas tran out_n find v(xrig.xcol.xsa.out_n) at=$&settled
+  meas tran out_p find v(xrig.xcol.xsa_out_p) at=$&settled
+  meas tran out_n find v(xrig.xcol.xsa_out_n) at=$&settled
   meas tran rbl find v(xrig.xcol.rbl) at=$&sense
   let sn = 10
   if stored = 0
-    meas tran sn find v(xrig.xcol.xc0.sn) at=$&begin
+    meas tran sn find v(xrig.xcol.xc0_sn) at=$&begin
   else
-    meas tran sn find v(xrig.xcol.xc1.sn) at=$&begin
+    meas tran sn find v(xrig.xcol.xc1_sn) at=$&begin
   end
   if abs(out_p - out_n) lt half
     echo "error: the latch had not decided at $&settled s"
@@ -203,8 +203,8 @@ end
 
 * storage nodes before the first read, and the bitline at the sense instant of the nominal reads
 let first = slot_time[2]
-meas tran sn0 find v(xrig.xcol.xc0.sn) at=$&first
-meas tran sn1 find v(xrig.xcol.xc1.sn) at=$&first
+meas tran sn0 find v(xrig.xcol.xc0_sn) at=$&first
+meas tran sn1 find v(xrig.xcol.xc1_sn) at=$&first
 let sn0_mv = sn0*1000
 let sn1_mv = sn1*1000
 let rbl0_mv = guess[0]*1000

@@ -99,8 +99,8 @@ while finished = 0
     let out_n = -1
     let rbl = -1
     meas tran q_read find v(q) at=$&settled
-    meas tran out_p find v(xrig.xcol.xsa.out_p) at=$&settled
-    meas tran out_n find v(xrig.xcol.xsa.out_n) at=$&settled
+    meas tran out_p find v(xrig.xcol.xsa_out_p) at=$&settled
+    meas tran out_n find v(xrig.xcol.xsa_out_n) at=$&settled
     meas tran rbl find v(xrig.xcol.rbl) at=$&sense
     if abs(out_p - out_n) lt half
       echo "error: the latch had not decided at $&settled s"
@@ -185,7 +185,7 @@ end
 * stored 1 level at the end of the first hold
 let first_written = slot_time[1]
 let early = first_written + first_age
-meas tran sn_early find v(xrig.xcol.xc1.sn) at=$&early
+meas tran sn_early find v(xrig.xcol.xc1_sn) at=$&early
 let sn_40us_mv = sn_early*1000
 echo "sn_40us_mv = $&sn_40us_mv"
 .endc

@@ -7,41 +7,14 @@ XNRD RDGO_N GO RD VDD VSS sg13g2_nand2_1
 * replica bitline, one always-on read device on a copy of the rbl load
 XRWLD VDD RWL_EN RRWL VDD VSS rwl_driver
 XMREP RRBL VSS RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-* dummies have their gates at vdd, so they add drain load and never clamp rrbl
-XMD1 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD2 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD3 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD4 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD5 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD6 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD7 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD8 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD9 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD10 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD11 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD12 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD13 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD14 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XMD15 RRBL VDD VSS VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+* 15 dummies as one device of 15 fingers, gates at vdd, so they add drain load and never clamp rrbl
+XMD RRBL VDD VSS VDD sg13_hv_pmos w=15u l=0.5u ng=15
 XWRRBL RRBL VSS cparasitic c=11f
 XMRPRE RRBL PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* the replica word line carries a row's 15 other read-device sources, held off, and its wire
-XML1 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML2 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML3 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML4 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML5 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML6 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML7 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML8 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML9 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML10 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML11 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML12 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML13 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML14 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
-XML15 VSS VDD RRWL VDD sg13_hv_pmos w=1.0u l=0.5u ng=1
+* the replica word line carries a row's 15 other read-device sources as one device, held off, and
+* its wire
+XML VSS VDD RRWL VDD sg13_hv_pmos w=15u l=0.5u ng=15
 XWRRWL RRWL VSS cparasitic c=8f
 
 * sense enable latch, set by the replica, cleared when go falls
@@ -95,24 +68,9 @@ XIPD PULSE_N WS4 VDD VSS sg13g2_inv_1
 XAWWL WWLEN_I WS0 PULSE_N VDD VSS sg13g2_and2_1
 XBWWL WWL_EN WWLEN_I VDD VSS sg13g2_buf_4
 
-* replica word line, a 17th driver with a row of write-device gates
+* replica word line, a 17th driver with a row of 16 write-device gates as one device
 XWWLD VDD WWL_EN RWWL VDD VWW VSS wwl_driver
-XMG0 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG1 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG2 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG3 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG4 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG5 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG6 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG7 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG8 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG9 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG10 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG11 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG12 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG13 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG14 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
-XMG15 VSS RWWL VSS VSS sg13_hv_nmos w=0.30u l=1.0u ng=1
+XMG VSS RWWL VSS VSS sg13_hv_nmos w=4.8u l=1.0u ng=16
 XWRWWL RWWL VSS cparasitic c=8f
 
 * replica word line low: thick-oxide inverter on vdd that trips below the write device threshold.
