@@ -1,4 +1,4 @@
-HILGEM sense window, reads with the bitline 40 mV either side of vref at the sense instant
+HILGEM sense window: reads 40 mV either side of each trip point decide correctly, one column with its timing generator
 .param vdd=1.2 vww=3.3
 .option abstol=1e-15 gmin=1e-15
 
@@ -16,8 +16,11 @@ vwr wr 0 pwl(0 0 1n 0)
 vd d 0 pwl(0 0 1n 0)
 vsel0 sel0 0 pwl(0 0 1n 0)
 vsel1 sel1 0 pwl(0 0 1n 0)
+
 vgrid grid 0 pwl(0 0 1n 0)
 rgrid grid 0 1g
+* the go rise comes 20 ns into a slot, more than six time constants of vref after its step
+.param hold=1u slot=50n go_lead=20n
 xrig go rd wr d sel0 sel1 q done vref vdd vww 0 column_rig
 
 .include column_rig.spice
@@ -25,98 +28,92 @@ xrig go rd wr d sel0 sel1 q done vref vdd vww 0 column_rig
 .include ../spice/timing_gen.spice
 
 .csparam supply={vdd}
+.csparam hold={hold}
+.csparam slot={slot}
+.csparam go_delay={go_lead}
 
 .control
-let slot = 50n
-let go_delay = 20n
 let go_width = 25n
 let fine_step = 0.2n
 let fine_span = 8n
 let grid_step = 0.5n
 let grid_span = 25n
+let resolution = 20m
 let nominal = 0.3
-let window = 40m
+let most = 20
 let half = 0.5*supply
 
-* write a 0 to row 0 and a 1 to row 1, read both at nominal vref, then each with vref 40 mV
-* above and below the bitline level that its nominal read had at the sense instant
-let slots = 8
-let slot_time = vector(slots)*slot + 5n
+* Slot 0 writes a 0 to row 0 and slot 1 a 1 to row 1, the rest are reads whose row and vref the
+* search sets. The write of the 1 disturbs the 0 through the write bitline. A bitline held at VDD
+* for the whole hold would raise the 0 by a further 6 mV at fast (doc/notes/zero-level.md).
+let slots = 2 + most + 4
+let slot_time = vector(slots)*slot + 5n + hold - slot
+let slot_time[0] = 5n
+let slot_time[1] = 5n + slot
 let slot_sel0 = vector(slots)*0
 let slot_sel1 = vector(slots)*0
 let slot_rd = vector(slots)*0 + supply
 let slot_wr = vector(slots)*0
 let slot_d = vector(slots)*0
 let slot_step = vector(slots)*0
-let slot_rd[0] = 0
+let slot_stored = vector(slots)*0 - 1
 let slot_sel0[0] = supply
+let slot_rd[0] = 0
 let slot_wr[0] = supply
-let slot_rd[1] = 0
 let slot_sel1[1] = supply
+let slot_rd[1] = 0
 let slot_wr[1] = supply
 let slot_d[1] = supply
-let slot_sel0[2] = supply
-let slot_sel1[3] = supply
-let slot_sel0[4] = supply
-let slot_sel0[5] = supply
-let slot_sel1[6] = supply
-let slot_sel1[7] = supply
-.include slots.ctl
 
-let stop_at = slot_time[4] - 1n
+.include trip_search.ctl
+
+* then four more reads, 40 mV either side of each trip point; the predischarge must not flip a latch
+* that an input of that size has not yet resolved
+let window = 40m
+let trip = (lower + upper)/2
+let first_window = next
+let index = 0
+while index lt 4
+  let stored = floor(index/2)
+  let slot_sel0[next] = 0
+  let slot_sel1[next] = 0
+  if stored = 0
+    let slot_sel0[next] = supply
+  else
+    let slot_sel1[next] = supply
+  end
+  let slot_stored[next] = stored
+  let slot_step[next] = trip[stored] + window*(1 - 2*(index - 2*stored)) - nominal
+  let next = next + 1
+  let index = index + 1
+end
+.include slots.ctl
+let stop_at = slot_time[next] - 1n
 stop when time = $&stop_at
-let tstop = slot_time[slots - 1] + slot
-tran 10p $&tstop 0 1u
-
-let read0 = slot_time[2]
-let read1 = slot_time[3]
-meas tran sense0 when v(xrig.sae)=half rise=1 from=$&read0
-meas tran sense1 when v(xrig.sae)=half rise=1 from=$&read1
-meas tran rbl0 find v(xrig.xcol.rbl) at=$&sense0
-meas tran rbl1 find v(xrig.xcol.rbl) at=$&sense1
-let slot_step[4] = rbl0 - window - nominal
-let slot_step[5] = rbl0 + window - nominal
-let slot_step[6] = rbl1 - window - nominal
-let slot_step[7] = rbl1 + window - nominal
-.include slots.ctl
 resume
 
-* each decision against the sign of rbl - vref at its own sense instant
+* a 0 reads correctly below its trip point and wrong above it, a 1 the other way round
 let wrong = 0
-let closest = 1
-let index = 4
-while index lt slots
+let index = first_window
+while index lt next
   let begin = slot_time[index]
-  let sense = -1
-  meas tran sense when v(xrig.sae)=half rise=1 from=$&begin
-  if sense lt begin
-    echo "error: no sense enable in the read at $&begin s"
-    quit 1
-  end
   let settled = begin + go_delay + go_width - 1n
   let q_read = -1
-  let rbl = -1
-  let level = -1
   meas tran q_read find v(q) at=$&settled
-  meas tran rbl find v(xrig.xcol.rbl) at=$&sense
-  meas tran level find v(vref) at=$&sense
-  let high = rbl gt level
+  let stored = slot_stored[index]
+  let level = nominal + slot_step[index]
+  let above = level gt trip[stored]
   let bit = q_read gt half
-  echo "read at $&begin s: rbl $&rbl V, vref $&level V, q $&q_read V"
-  if bit = high
+  echo "read at $&begin s: stored $&stored, vref $&level V, q $&q_read V"
+  if bit ne above
     let wrong = wrong + 1
-  end
-  if abs(rbl - level) lt closest
-    let closest = abs(rbl - level)
   end
   let index = index + 1
 end
-let window_mv = closest*1000
-let rbl0_mv = rbl0*1000
-let rbl1_mv = rbl1*1000
-echo "rbl0_mv = $&rbl0_mv"
-echo "rbl1_mv = $&rbl1_mv"
-echo "window_mv = $&window_mv"
+let trip0_mv = trip[0]*1000
+let trip1_mv = trip[1]*1000
+echo "trip0_mv = $&trip0_mv"
+echo "trip1_mv = $&trip1_mv"
 echo "wrong_decisions = $&wrong"
 .endc
 .end

@@ -1,6 +1,7 @@
 * slot scheduler for the column rig, included inside a .control block
 * needs slot_time, slot_sel0, slot_sel1, slot_rd, slot_wr, slot_d, slot_step (one entry a slot),
-* slots, supply, go_delay, go_width, fine_step, fine_span, grid_step and grid_span; may run again at a stop
+* slots, supply, go_delay, go_width, fine_step, fine_span, grid_step and grid_span; the grid is
+* not rebuilt once slot_grid_fixed is set; may run again at a stop
 
 * levels change at the start of a slot with 100 ps edges
 foreach signal sel0 sel1 rd wr d step
@@ -36,25 +37,29 @@ while index lt slots
 end
 alter @vgo[pwl] = wave
 
-* The grid source's corners are breakpoints through each cycle, every fine_step for fine_span from
-* the go rise and every grid_step after it. Without them the step control can take one long step
-* from a quiet stretch into a switching edge, and ngspice aborts with 'timestep too small'.
-let fine = floor(fine_span/fine_step)
-let corners = fine + floor((grid_span - fine_span)/grid_step)
-let wave = vector(2*slots*corners + 2)*0
-let index = 0
-while index lt slots
-  let corner = 0
-  while corner lt corners
-    let point = 2 + 2*(index*corners + corner)
-    let offset = corner*fine_step
-    if corner ge fine
-      let offset = fine_span + (corner - fine)*grid_step
+* a bench that sets slot_grid_fixed keeps the grid built at an earlier run
+if $?slot_grid_fixed
+else
+  * The grid source's corners are breakpoints through each cycle, every fine_step for fine_span from
+  * the go rise and every grid_step after it. Without them the step control can take one long step
+  * from a quiet stretch into a switching edge, and ngspice aborts with 'timestep too small'.
+  let fine = floor(fine_span/fine_step)
+  let corners = fine + floor((grid_span - fine_span)/grid_step)
+  let wave = vector(2*slots*corners + 2)*0
+  let index = 0
+  while index lt slots
+    let corner = 0
+    while corner lt corners
+      let point = 2 + 2*(index*corners + corner)
+      let offset = corner*fine_step
+      if corner ge fine
+        let offset = fine_span + (corner - fine)*grid_step
+      end
+      let wave[point] = slot_time[index] + go_delay + offset
+      let wave[point + 1] = corner - 2*floor(corner/2)
+      let corner = corner + 1
     end
-    let wave[point] = slot_time[index] + go_delay + offset
-    let wave[point + 1] = corner - 2*floor(corner/2)
-    let corner = corner + 1
+    let index = index + 1
   end
-  let index = index + 1
+  alter @vgrid[pwl] = wave
 end
-alter @vgrid[pwl] = wave

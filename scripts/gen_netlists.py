@@ -70,18 +70,21 @@ def top():
     return [HEAD, f".subckt hilgem {pins}", ""] + top_body([core_call]) + [".ends hilgem"]
 
 
+SUPPLY_GROUPS = (("XCTRL", "LOGIC"), ("XB", "BUFFERS"), ("XTG", "TIMING"), ("XWWL", "WWL"),
+                 ("XRWL", "RWL"), ("XCOL", "COLUMNS"))
+
+
 def flat_macro():
     lines = [HEAD.replace("; edit", ", the macro without its two levels of hierarchy for the power bench, "
-                          "so that each block's supply pins can be probed; address and data are tied low; edit")]
-    body = top_body(core_body(), inputs=" ".join(["VSS"] * 20))
-    probes = ["", "* supply currents by block, as name:vdd#branch and name:vww#branch"]
-    for line in body:
+                          "each group of blocks on supplies of its own; address and data are tied low; edit")]
+    for line in top_body(core_body(), inputs=" ".join(["VSS"] * 20)):
         fields = line.split()
-        if not fields or not fields[0].startswith("X") or fields[-1] == "cparasitic" or "=" in fields[-1]:
-            continue
-        nodes = fields[1:-1]
-        probes += [f".probe i({fields[0]},{nodes.index(rail) + 1})" for rail in ("VDD", "VWW") if rail in nodes]
-    return lines + body + probes
+        group = next((name for prefix, name in SUPPLY_GROUPS if fields and fields[0].startswith(prefix)), None)
+        if group:
+            fields = [f"{field}_{group}" if field in ("VDD", "VWW") else field for field in fields]
+            line = " ".join(fields)
+        lines.append(line)
+    return lines
 
 
 def checkerboard():

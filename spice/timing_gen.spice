@@ -78,8 +78,8 @@ XWRWWL RWWL VSS cparasitic c=8f
 * which otherwise coupled wlow 0.45 V past the rails onto the thin-oxide gate behind it.
 XMLN wlow_n RWWL VSS VSS sg13_hv_nmos w=2.0u l=0.6u ng=1 $ strong, so wlow rises late, near the threshold
 XMLNC WLOW VDD wlow_n VSS sg13_hv_nmos w=2.0u l=0.6u ng=1
-XMLP wlow_p RWWL VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
-XMLPC WLOW VSS wlow_p VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMLP wlow_p RWWL VDD VDD sg13_hv_pmos w=2.0u l=0.5u ng=1 $ its overdrive is VDD less RWWL, so it must be wide to raise wlow at slow
+XMLPC WLOW VSS wlow_p VDD sg13_hv_pmos w=2.0u l=0.5u ng=1
 XBLOW WLOW_B WLOW VDD VSS sg13g2_buf_1
 
 * wen holds the write bitlines until the replica word line is below threshold

@@ -43,8 +43,8 @@ XOP pull gate_up VWW VWW sg13_hv_pmos w=6u l=0.5u $ 0.7 ns rise of a 16-cell row
 XOC WWL VDD pull pull sg13_hv_pmos w=12u l=0.5u $ own well, pull idles near VDD plus a threshold
 
 * output pull-down, gates swing to VDD only
-XDC WWL VDD drop VSS sg13_hv_nmos w=20u l=0.6u $ 0.3 V of overdrive at sf sets the fall, 1.1 ns
-XDN drop select_n VSS VSS sg13_lv_nmos w=6u l=0.13u
+XDC WWL VDD drop VSS sg13_hv_nmos w=40u l=0.6u $ 0.3 V of overdrive at sf sets the fall
+XDN drop select_n VSS VSS sg13_lv_nmos w=12u l=0.13u
 
 * word line held towards VSS while VDD is off
 XKP VSS VDD WWL WWL sg13_hv_pmos w=0.3u l=4u $ long, draws a few uA from a raised word line
