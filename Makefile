@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := spice/gc_column.spice spice/gc_column_est.spice spice/hilgem_core.spice spice/hilgem.spice benches/checkerboard_ic.spice benches/latch_ic_function.spice benches/power_macro.spice
 
@@ -29,7 +30,8 @@ unit:
 signoff: build
 	for config in $(SIGNOFF_CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || exit 1; \
+	    TIMEFORMAT="$$config: %R s wall, %U s user CPU, %S s system CPU"; \
+	    time signoff run $$config || exit 1; \
 	done
 
 test: unit signoff
