@@ -19,18 +19,10 @@ vsnread xread.sn 0 0
 
 .control
 op
-let node_fa = -i(vsn)*1e15
-let channel_fa = @n.xcell.xmw.nsg13_hv_nmos[ids]*1e15
-let junction_fa = @n.xcell.xmw.nsg13_hv_nmos[ijs]*1e15
-let mw_gate_fa = @n.xcell.xmw.nsg13_hv_nmos[igs]*1e15
-let mr_gate_fa = (@n.xcell.xmr.nsg13_hv_pmos[igs]+@n.xcell.xmr.nsg13_hv_pmos[igd]+@n.xcell.xmr.nsg13_hv_pmos[igb])*1e15
-let leak_fa = channel_fa+junction_fa+mw_gate_fa+mr_gate_fa
+* the cell is simulated as its extracted layout, whose devices carry no schematic names, so the
+* leakage is the current that holds the storage node; the split by path is in the cell sizing notes
+let leak_fa = -i(vsn)*1e15
 echo "leak_fa = $&leak_fa"
-echo "node_fa = $&node_fa"
-echo "channel_fa = $&channel_fa"
-echo "junction_fa = $&junction_fa"
-echo "mw_gate_fa = $&mw_gate_fa"
-echo "mr_gate_fa = $&mr_gate_fa"
 
 dc vsnread 0 1.4 2m
 let iread = i(vrbls)

@@ -41,7 +41,7 @@ let limit = 80m
 let first_age = 40u
 let growth = 4
 let widest = 1.2
-let oldest = 100
+let oldest = 20m
 let most = 40
 let half = 0.5*supply
 
@@ -72,8 +72,12 @@ let finished = 0
 let current = 1
 let stop_at = slot_time[2] - 1n
 stop when time = $&stop_at
+* only what the reads use is kept, since the control block's vector work grows with what is saved
+save v(q) v(vref) v(xrig.sae) v(xrig.xcol.rbl) v(xrig.xcol.xc0_sn) v(xrig.xcol.xc1_sn)
++ v(xrig.xcol.xsa_out_p) v(xrig.xcol.xsa_out_n)
 * A maximum step of 1 ms or more fails the first resume after the writes with 'too many
-* iterations', so holds of seconds are out of reach here.
+* iterations'. Holds end at 20 ms, 2,000 steps, so a retention of seconds (typical, 27 C) is
+* out of reach here and gives no crossing.
 tran 10p $&oldest 0 10u
 
 while finished = 0

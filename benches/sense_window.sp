@@ -112,8 +112,10 @@ while index lt next
 end
 let trip0_mv = trip[0]*1000
 let trip1_mv = trip[1]*1000
+let margin_mv = min(trip0_mv - 1000*nominal, 1000*nominal - trip1_mv)
 echo "trip0_mv = $&trip0_mv"
 echo "trip1_mv = $&trip1_mv"
+echo "margin_mv = $&margin_mv"
 echo "wrong_decisions = $&wrong"
 .endc
 .end

@@ -64,7 +64,7 @@ xdc15 DC15 low_in VDD VSS sg13g2_buf_1
 xcore ROW15 ROW14 ROW13 ROW12 ROW11 ROW10 ROW9 ROW8 ROW7 ROW6 ROW5 ROW4 ROW3 ROW2 ROW1 ROW0 GO RD WR DC15 DC14 DC13 DC12 DC11 DC10 DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0 QC15 QC14 QC13 QC12 QC11 QC10 QC9 QC8 QC7 QC6 QC5 QC4 QC3 QC2 QC1 QC0 DONE VREF VDD VWW VSS hilgem_core
 
 * row 0 holds 0 and row 1 holds 1 in every column, the other rows 0
-.ic v(xcore.xcol0.xc0.sn)=0 v(xcore.xcol0.xc1.sn)={vdd-0.15}
+.ic v(xcore.xcol0.xc0_sn)=0 v(xcore.xcol0.xc1_sn)={vdd-0.15}
 .ic v(xcore.xcol1.xc0.sn)=0 v(xcore.xcol1.xc1.sn)={vdd-0.15}
 .ic v(xcore.xcol2.xc0.sn)=0 v(xcore.xcol2.xc1.sn)={vdd-0.15}
 .ic v(xcore.xcol3.xc0.sn)=0 v(xcore.xcol3.xc1.sn)={vdd-0.15}

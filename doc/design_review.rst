@@ -118,8 +118,10 @@ built yet is marked so, and its row stands in signoff/pending.
      - breaks margin near the trip point
      - The predischarge and the read word line are held until three delay cells after the far end
        of SAE, which covers a 40 mV decision at slow.
-     - sense-window bench at slow and fs (row sense_window); the planted circuit fault
-       predischarge_early takes the release from the first delay cell and must fail it
+     - sense-window bench at slow and fs: the trip points are found by the margin search, then
+       reads with VREF 40 mV either side of each must decide correctly (row sense_window); the
+       planted circuit fault predischarge_early takes the release from the first delay cell and
+       must fail it
    * - R12
      - sf and fast, VWW 3.6 V: idle word-line drivers hold VWW across thick-oxide gates, and the
        word line overshoots VWW by up to 79 mV.
@@ -134,8 +136,9 @@ built yet is marked so, and its row stands in signoff/pending.
      - optimistic access and margin
      - The rig carries the array's loads on every control net and word line; the replica word line
        carries a row's fifteen other read-device sources and its wire.
-     - access bench on the loaded rig; power bench and access bench print the bitline of a stored
-       0 and 1 at the sense instant
+     - access bench on the loaded rig (rows read_access, sense_timing, refresh_cycle); the power
+       bench prints the bitline of a stored 0 and 1 at the sense instant, but the comparison with
+       the rig at equal storage-node levels is not built yet (pending, rbl_agreement)
    * - R14
      - Any supply ramp: with VDD low every level shifter sits half-way and every write word line
        follows VWW.
@@ -148,7 +151,9 @@ built yet is marked so, and its row stands in signoff/pending.
      - fast: the replica word line's detector output is kicked 0.45 V past the rails onto a
        thin-oxide gate.
      - thin-oxide overstress
-     - Cascodes with their gates on the rails between the detector's devices and its output.
+     - Cascodes with their gates on the rails between the detector's devices and its output; the
+       pmos side is 2 um wide so the output rises within 3 ns of the word line at slow (note on
+       the refresh cycle with the extracted column).
      - stress bench, thin-oxide devices on nets of thick-oxide ones (row stress_thin)
    * - R16
      - SLEEP lowered and raised again while READY is low loses refreshes with CLK stopped.
@@ -174,6 +179,8 @@ built yet is marked so, and its row stands in signoff/pending.
    * - R20
      - Refresh energy 9.1 pJ a row, more than twice what a refresh needs.
      - 7 % margin on the 4 uW row
-     - The power bench prints the refresh energy by block from current probes on every block's
-       supplies; the parts add up to the total.
-     - power bench at tt (row retention_power and its parts)
+     - The power bench drives each group of blocks from a supply of its own and prints the refresh
+       energy of each; they add up to the total. The cascoded word-line driver of R12 raised the
+       refresh to 15.6 pJ (note on the refresh energy of the cascoded word-line driver), so the
+       row is open again.
+     - power bench at tt (row retention_power and its parts, pending)

@@ -126,13 +126,12 @@ Stress in the column
 --------------------
 
 The stress bench (benches/stress.sp) runs the column rig (one column, its timing generator and two
-rows of drivers) from a supply ramp, writes a 0 into row 0 and a 1 into row 1, and reads both back.
-It saves every net of every thick-oxide device and of every thin-oxide device with a terminal on
-such a net (benches/stress_save.spice, typed out by ``scripts/stress.py --saves``). The post script
-flattens the run's own netlist, fails if any of those nets was not saved, and prints each device's
-largest |VGS|, |VGD| and |VDS| at five settled instants between cycles (static) and over the run from
-60 ns (transient). The write devices of the cells and the replica row's gate load are reported
-apart.
+rows of drivers) from full supply, writes a 0 into row 0 and a 1 into row 1, and reads both back. It
+saves every node. The post script flattens the run's own netlist, extracted column included, fails
+if a device's net was not saved, and prints each device's largest |VGS|, |VGD| and |VDS| at five
+settled instants between cycles (static) and over the run (transient). The thick-oxide devices of
+the column (the cells' write and read devices) and the replica row's gate load are reported apart
+as the write devices.
 
 .. list-table::
    :header-rows: 1

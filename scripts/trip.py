@@ -118,7 +118,8 @@ def main():
                                  "use retention.py")
         found = margins(columns, decide(columns["q"], options.vdd), options.nominal)
         for stored, (_, width) in found.items():
-            if width > options.widest * 1e-3 + 1e-9:
+            # reads.txt carries six decimals, so a bracket of exactly the search step can read 1 uV wide
+            if width > options.widest * 1e-3 + 2e-6:
                 raise TableError(f"stored {stored}: the trip point is bracketed by "
                                  f"{width * 1e3:.1f} mV, wider than {options.widest:g} mV")
     except TableError as error:

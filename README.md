@@ -37,13 +37,25 @@ and no added capacitor, in three ways:
 
 Every operation is one self-timed cycle. The control logic raises GO with the row select and data,
 and the timing generator (spice/timing_gen.spice) releases the bitline predischarge and raises the
-selected read word line. A replica read device on a copy of the read bitline (RBL) load fires the
-sense amplifiers, whose NOR latches hold the stored bit. For a write or a refresh the write drivers
-then drive the write bitlines (WBL), the word line pulses, and WEN is held until a replica word line
-has fallen below the write device's threshold. DONE clears GO. A refresh writes back the sensed data.
+selected read word line. A replica read device on a copy of the read bitline (RBL) load, driven by a
+replica read word line with a row's load, fires the sense amplifiers, whose NOR latches hold the
+stored bit. The predischarge and the read word line are held for three delay cells after the far end
+of SAE, so that no latch is pulled while it resolves a small input. For a write or a refresh the
+write drivers then drive the write bitlines (WBL), the word line pulses, and WEN is held until a
+replica word line has fallen below the write device's threshold. DONE clears GO. A refresh writes
+back the sensed data.
 
 A stored 0 turns MR on and raises RBL above VREF (0.3 V); a stored 1 leaves RBL low. The 1 is the
 level that decays, towards WBL at VSS, and sets retention.
+
+The write word-line driver (spice/wwl_driver.spice) is a cascoded level shifter with a cascoded
+output stage whose pull-down gate swings only to VDD, so no thick-oxide device holds more than 3.3 V
+across its gate in idle, and long pmos devices gated by VDD hold every word line low while VDD is
+off. The one exception is the write device's gate during a write of 0 (doc/stress.rst).
+
+The drawn column (layout/column.py) is 5.00 um wide and 120.26 um tall, so sixteen columns abut into
+the array. The cell pitch is 5.00 by 3.28 um, 16.4 um2 a bit, set by the MIM and its TopMetal1
+strap (doc/layout.rst).
 
 ## Pins
 
@@ -63,24 +75,27 @@ level that decays, towards WBL at VSS, and sets retention.
 An awake refresh holds READY low at exactly one CLK edge, one cycle after the REFCLK tick reached
 the CLK domain. In SLEEP, READY stays low once the CLK domain has seen the asleep mode, and the host
 may stop CLK only after READY was low at two consecutive CLK edges. CLK must run again before SLEEP
-falls.
+falls. VDD is ramped before VWW, or with it: with VWW held up long before VDD the word-line drivers
+let a row rise to 0.40 V at the fast corner (doc/stress.rst).
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet), in the sign-off run that CI
-makes, `signoff run signoff/hilgem.toml`, with fixed mismatch seeds. None comes from the model,
-which is not built yet. The verdict of that run is SIGNOFF OPEN: every miss is on signoff/pending.
+The figures come from one sign-off run on a clean clone (`.ci/run`, commit 1ebcf26, 8 cores), except
+where a row names a `signoff sim` run made after it on the benches changed since. Column 0 of the
+core, the column in every column benchmark and every gain cell are the extracted layout; the other
+periphery is schematic with estimated wire loads. None comes from the model, which is not built
+yet. The verdict is SIGNOFF OPEN at best: every miss is on signoff/pending.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
 | Checkerboard and inverse, typical | 512 bits | 512 | tt | met |
-| Checkerboard and inverse, every corner | 512 bits | 512 at tt, sf, fast; no value at slow and fs | all five | open: ngspice stops with 'timestep too small' |
-| Read access, RWL rise to valid Q | at most 8 ns | 4.64 ns | slow | met on the schematic; the extracted column is not built |
-| Retention, worst of 30 samples | at least 50 us | 11.5 ms or more in 18 samples; 12 samples stopped | fast | open: ngspice convergence |
-| Read margin 40 us after a write, worst of 30 | at least 80 mV | at least 170 mV in 108 samples; 42 stopped | all five | open: ngspice convergence |
-| Retention plus refresh power | at most 4 uW | 3.74 uW (9.1 pJ a row, 0.11 uW idle) | tt | met |
+| Checkerboard and inverse, every corner | 512 bits | 512 at every corner | all five | met |
+| Read access, RWL rise to valid Q, extracted column | at most 8 ns | 5.36 ns (5.34 ns in the column's own configuration) | slow | met |
+| Retention, worst of 30 samples | at least 50 us | no value: reads after a hold are lost at the resume | fast | open |
+| Read margin 40 us after a write, worst of 30 | at least 80 mV | 204 mV (fs), 214 (sf), 231 (tt), 236 (fast) in 111 samples; no value at slow | all five | open |
+| Retention plus refresh power | at most 4 uW | 6.39 uW (15.6 pJ a row, 0.15 uW idle) | tt | open, was met at 3.74 uW with the first word-line driver |
 | Model against transistor retention | within 20 % | not built | tt, fast | open |
-| Retention, typical at 85 C (stretch) | at least 1 ms | run stopped | tt | stretch, gates nothing |
+| Retention, typical at 85 C (stretch) | at least 1 ms | no value | tt | stretch, gates nothing |
 | Logic testbench failures, checks, unknown outputs | 0, at least 1000, 0 | 0, 32337, 0 | Icarus | met |
 | OpenROAD flow of the logic | no violation, no negative slack | not built | | open |
 
@@ -88,47 +103,63 @@ The project's own rows:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Held-1 leakage of the cell | at most 10 pA | 434 fA at fast, 0.022 fA at slow | met |
-| WBL release after WWL below 0.5 V | above 0 ns | 0.83 to 2.5 ns | met at four corners, fs stopped |
-| RWL_EN to SAE through the replica | at most 5 ns | 1.1 to 3.8 ns | met at four corners, fs stopped |
-| Refresh cycle, GO to DONE | at most 18 ns | 8.5 to 16.6 ns | met at four corners, fs stopped |
-| RWL droop with 16 read currents | at most 100 mV | 7.8 to 19.6 mV | met at four corners, fs stopped |
+| Held-1 leakage of the cell | at most 10 pA | 433 fA at fast, 243 fA at fs; at tt, slow and sf the node current (-4 to -2 fA) is below the solver's resolution (signoff sim, cell) | met |
+| WBL release after WWL below 0.5 V | above 0 ns | 1.10 to 2.85 ns | met |
+| RWL_EN to SAE through the replica | at most 5 ns | 1.09 to 3.71 ns | met |
+| Refresh cycle, GO to DONE | at most 18 ns | 8.16 to 16.93 ns | met |
+| RWL droop with 16 read currents | at most 100 mV | 12.2 to 27.3 mV | met |
+| Reads 40 mV either side of each trip point | no wrong decision | 0 at slow and fs | met |
+| Read margin of nominal devices, sense-window search | at least 80 mV | 157 mV at slow, 210 mV at fs (signoff sim, sense_window) | met |
+| Largest static thick-oxide VGS and VGD | at most 3.3 V | 2.43 V (fast), 2.53 V (sf) | met |
+| Largest thin-oxide VGS, VGD or VDS beside thick-oxide devices | at most 1.65 V | 1.52 V (fast), 1.26 V (sf) | met |
+| Word line above VWW | at most 20 mV | 9.1 mV (fast), 3.6 mV (sf) | met |
+| Word lines at power-up, VWW first and VDD first | at most 0.3 V | 0.20 to 0.27 V | met |
+| VREF movement, 16 amplifiers firing | at most 15 mV | 5.8 to 13.2 mV (signoff sim, vref, every corner) | met |
+| Bits read wrong in the VREF bench | 0 | 15 at tt, slow, sf and fs, 0 at fast (signoff sim, vref) | open |
 
-The margin figures are lower bounds: no VREF step tried, up to 200 mV, made the read fail in most
-samples. No figure that was measured lies outside its limit; every miss is a run that ngspice
-aborted, and doc/notes holds what was tried. The sense amplifier, write driver and RWL driver testbenches (benches/*_tb.sp) are run by
-hand; their figures are in doc/notes.
+The function bench writes a checkerboard, lets one awake refresh write back row 0, reads all rows,
+then writes and reads the inverse. With every row 0 and then every row 1 in its place (`make
+function-solid`, outside CI) it read 512 of 512 bits at tt.
 
-A clean-clone run of `.ci/run` took 44 minutes on 8 cores (330 minutes of CPU time). Per bench,
-from scripts/bench_times.py on that run:
+The clean-clone run took 61 minutes on 8 cores and 445 CPU-minutes (26,297 s user, 393 s system),
+against 200 CPU-minutes. Per bench, from scripts/bench_times.py on that run (wall seconds, each run
+on one thread):
 
 | Bench | Runs | Longest run (s) | Total (s) |
 |---|---|---|---|
-| function | 5 | 1788 | 7555 |
-| margin | 150 | 98 | 8687 |
-| retention | 31 | 184 | 3384 |
-| power | 1 | 162 | 162 |
-| access | 5 | 41 | 140 |
-| cell | 5 | 0 | 1 |
-| logic | 1 | 1 | 1 |
+| margin | 150 | 154 | 10492 |
+| function | 5 | 1279 | 5816 |
+| retention | 32 | 245 | 3326 |
+| power | 1 | 414 | 414 |
+| access | 5 | 72 | 335 |
+| sense_window | 2 | 166 | 294 |
+| powerup | 5 | 26 | 119 |
+| stress | 2 | 53 | 102 |
+| vref | 5 | 10 | 41 (every run stopped at an .ic line, since mended) |
+| cell | 5 | 0 | 2 |
+| logic | 1 | 2 | 2 |
+
+The column's own configuration (`signoff run signoff/gc_column.toml`: DRC, LVS, extraction, read
+access and its fault) took 60 s and ended SIGNOFF PASS.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file; gc_column, hilgem_core and hilgem are typed out by scripts/gen_netlists.py |
+| spice/ | one block a file; gc_column, gc_column_est, hilgem_core and hilgem are typed out by scripts/gen_netlists.py |
+| layout/ | the column's klayout.db script, its rules file and make targets |
 | rtl/ | control logic |
 | synth/ | Yosys mapping of the logic to the kit's standard cells |
 | benches/ | ngspice decks, the function bench's host and its d_cosim wiring |
-| scripts/ | netlist generator, trip-point and retention measurements |
+| scripts/ | netlist generator, trip-point, retention and stress measurements, the own rule check |
 | tests/ | unit tests of the measurements, the logic testbench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, cell sizing, notes on design failures |
+| doc/ | design review, cell sizing, layout, stress, notes on design failures |
 
 ## Use
 
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, Icarus
-Verilog and Yosys. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+Verilog, Yosys, KLayout, Magic and netgen. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on signoff/pending.
 
     make sim     # checkerboard and inverse on the whole macro, typical corner

@@ -8,14 +8,16 @@ its own, this run did not finish at all: ngspice stopped at 445.9 ns, inside the
 
 ## Cause
 
-Not confirmed. The first drawn column put about 33 fF of wiring on each sense-amplifier latch node
-(out_p, out_n), and that was the first suspect. The pitch-matched periphery cut the latch nodes to
-about 16 fF each and read access at slow from 6.44 to 5.40 ns, yet the refresh cycle stayed at
-21.1 ns, so the latch wiring is not what sets it. The cycle from GO to DONE runs through the timing
-generator, the write word-line driver and its replica, which are schematic in this testbench. A
-cycle above 19.65 ns also meets the late-DONE hazard of the first landing's review (R18).
+The cycle split by block at slow (access testbench, extracted column, GO at 0) showed where it went:
+SAE at 4.1 ns, the release of the bitline after its three delay cells at 5.8 ns, the word line up at
+9.7 ns and down below 0.5 V at 14.5 ns, and DONE at 20.6 ns. The last 6 ns were the replica word
+line's detector: with cascodes on both sides and a 0.5 um wide pmos whose overdrive is VDD less the
+word line, its output rose 4.6 ns after the replica word line had fallen below 0.5 V. The cascoded
+word-line driver also took 1.7 ns to pull a row down.
 
 ## Fix
 
-Not made. The cycle must be split by block on the extracted column (predischarge release, read,
-write pulse, replica word-line fall, DONE) to find the part that grew past the schematic's figure.
+The detector's pmos and its cascode are 2 um wide, and the driver's pull-down pair is twice as wide
+(40 um thick-oxide nmos over a 12 um core switch). The refresh cycle at slow is then 16.9 ns, with
+the word line 2.9 ns below 0.5 V before WBL is released (signoff sim signoff/hilgem.toml access
+--corner slow, extracted column).

@@ -24,7 +24,21 @@ runs that had aborted:
 
 ## Fix
 
-None yet; the rows stay on the pending list with the figures of the runs that finished. The next
-steps are the column benches at default abstol and gmin, which the 40 us margin does not need, and
-a start from an operating point at full supply with the level shifters and latches given .nodeset
-values, so that it no longer depends on gmin stepping.
+The solution goes to NaN when the step control, after a quiet stretch, takes one long step into a
+switching event. Every bench now keeps its step short through each active cycle:
+
+| Bench | How |
+|---|---|
+| function | starts at full supply from an operating point with the column latches set (benches/latch_ic_function.spice), maximum step 0.25 ns |
+| column benches (access, margin, sense window, stress) | start at full supply, breakpoints every 0.2 ns for 8 ns from each go rise and every 0.5 ns after it (benches/slots.ctl) |
+| power | breakpoints through the supply ramp and through the refresh |
+
+A breakpoint grid made of a pulse source with a 1 fs pulse width stopped the function bench at slow
+at 0.75 ns, because two breakpoints 1 fs apart stall the step control; with a width of zero the
+pulse set no breakpoints at all. A maximum step of 0.25 ns costs about a third of what a 0.25 ns
+breakpoint grid costs, and 0.5 ns was no cheaper (17.5 CPU-minutes at slow against 17.2).
+
+With the function bench's sequence changed so that every row is written 0 and then 1 in place of
+the checkerboard (make function-solid, outside CI), the run at tt read back 512 of 512 bits and
+finished (signoff sim at tt, build/runs/function_solid_tt, schematic with the extracted column 0).
+That data had stopped the first landing's bench at 0.57 us.
