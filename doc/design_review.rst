@@ -119,9 +119,9 @@ built yet is marked so, and its row stands in signoff/pending.
      - The predischarge and the read word line are held until three delay cells after the far end
        of SAE, which covers a 40 mV decision at slow.
      - sense-window bench at slow and fs: the trip points are found by the margin search, then
-       reads with VREF 40 mV either side of each must decide correctly (row sense_window); the
-       planted circuit fault predischarge_early takes the release from the first delay cell and
-       must fail it
+       reads with VREF 40 mV either side of each must decide correctly (row sense_window) and the
+       nominal margin must stay above 80 mV (row sense_margin); the planted circuit fault
+       predischarge_early takes the release from SAE itself and must fail sense_margin
    * - R12
      - sf and fast, VWW 3.6 V: idle word-line drivers hold VWW across thick-oxide gates, and the
        word line overshoots VWW by up to 79 mV.

@@ -8,7 +8,7 @@ storage capacitance to keep leakage low, and the periphery draws no static curre
 ## Design
 
 The cell differs from the usual 2T gain cell, which uses core devices, a logic-level write word line
-and no added capacitor, in three ways:
+and no added capacitor, in four ways:
 
 | Change | Device | Reason |
 |---|---|---|
@@ -76,7 +76,9 @@ An awake refresh holds READY low at exactly one CLK edge, one cycle after the RE
 the CLK domain. In SLEEP, READY stays low once the CLK domain has seen the asleep mode, and the host
 may stop CLK only after READY was low at two consecutive CLK edges. CLK must run again before SLEEP
 falls. VDD is ramped before VWW, or with it: with VWW held up long before VDD the word-line drivers
-let a row rise to 0.40 V at the fast corner (doc/stress.rst).
+let a row rise to 0.40 V at the fast corner (doc/stress.rst). This is the first control logic's
+protocol; the SLEEP handshake and the interlocks of the design review (R16 to R18) are not built
+yet.
 
 ## Results
 

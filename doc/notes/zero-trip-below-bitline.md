@@ -18,5 +18,16 @@ wrong.
 
 ## Fix
 
-None in the column benches, which keep the timing generator as it is. The margin figures above are
-the timing generator's, and will move once the predischarge waits for the latches.
+The predischarge and the read word line are now held for three delay cells after SAE. With that
+timing generator the trip points moved towards the bitline (signoff sim, margin and sense_window,
+extracted column):
+
+| Run | RBL of the 0 at SAE | Trip point of the 0 | Trip point of the 1 (RBL about -10 mV) |
+|---|---|---|---|
+| tt, two mismatch samples | 658 and 607 mV | 578 and 607 mV | about -12 mV |
+| slow, nominal | 557 mV | 457 mV | 50 mV |
+| fs, nominal | 535 mV | 510 mV | -11 mV |
+
+What remains below the bitline at slow is the latch's own kickback on the floating bitline during
+its slow decision (note on sense amplifier kickback). With the release taken from SAE itself (the
+planted fault predischarge_early) the 0's trip point at slow falls to 337 mV and its margin to 37 mV.
