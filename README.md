@@ -82,8 +82,9 @@ yet.
 
 ## Results
 
-The figures come from one sign-off run on a clean clone (`.ci/run`, commit 1ebcf26, 8 cores), except
-where a row names a `signoff sim` run made after it on the benches changed since. Column 0 of the
+The figures come from the sign-off run on a clean clone (`.ci/run`, commit 62b6388, 8 cores), except
+where a row names a `signoff sim` run. Its verdicts were SIGNOFF PASS for the drawn column
+(signoff/gc_column.toml) and SIGNOFF OPEN for the macro. Column 0 of the
 core, the column in every column benchmark and every gain cell are the extracted layout; the other
 periphery is schematic with estimated wire loads. None comes from the model, which is not built
 yet. The verdict is SIGNOFF OPEN at best: every miss is on signoff/pending.
@@ -105,41 +106,41 @@ The project's own rows:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Held-1 leakage of the cell | at most 10 pA | 433 fA at fast, 243 fA at fs; at tt, slow and sf the node current (-4 to -2 fA) is below the solver's resolution (signoff sim, cell) | met |
+| Held-1 leakage of the cell | at most 10 pA | 433 fA at fast, 243 fA at fs; at tt, slow and sf the node current (-4 to -2 fA) is below the solver's resolution | met |
 | WBL release after WWL below 0.5 V | above 0 ns | 1.10 to 2.85 ns | met |
 | RWL_EN to SAE through the replica | at most 5 ns | 1.09 to 3.71 ns | met |
 | Refresh cycle, GO to DONE | at most 18 ns | 8.16 to 16.93 ns | met |
 | RWL droop with 16 read currents | at most 100 mV | 12.2 to 27.3 mV | met |
 | Reads 40 mV either side of each trip point | no wrong decision | 0 at slow and fs | met |
-| Read margin of nominal devices, sense-window search | at least 80 mV | 157 mV at slow, 210 mV at fs (signoff sim, sense_window) | met |
+| Read margin of nominal devices, sense-window search | at least 80 mV | 157 mV at slow, 210 mV at fs; the planted fault predischarge_early fails it | met |
 | Largest static thick-oxide VGS and VGD | at most 3.3 V | 2.43 V (fast), 2.53 V (sf) | met |
 | Largest thin-oxide VGS, VGD or VDS beside thick-oxide devices | at most 1.65 V | 1.52 V (fast), 1.26 V (sf) | met |
 | Word line above VWW | at most 20 mV | 9.1 mV (fast), 3.6 mV (sf) | met |
 | Word lines at power-up, VWW first and VDD first | at most 0.3 V | 0.20 to 0.27 V | met |
-| VREF movement, 16 amplifiers firing | at most 15 mV | 5.8 to 13.2 mV (signoff sim, vref, every corner) | met |
-| Bits read wrong in the VREF bench | 0 | 15 at tt, slow, sf and fs, 0 at fast (signoff sim, vref) | open |
+| VREF movement, 16 amplifiers firing | at most 15 mV | 5.8 to 13.2 mV | met |
+| Bits read wrong in the VREF bench | 0 | 15 at tt, slow, sf and fs, 0 at fast | open |
 
 The function bench writes a checkerboard, lets one awake refresh write back row 0, reads all rows,
 then writes and reads the inverse. With every row 0 and then every row 1 in its place (`make
 function-solid`, outside CI) it read 512 of 512 bits at tt.
 
-The clean-clone run took 61 minutes on 8 cores and 445 CPU-minutes (26,297 s user, 393 s system),
-against 200 CPU-minutes. Per bench, from scripts/bench_times.py on that run (wall seconds, each run
-on one thread):
+The clean-clone run took 49 minutes on 8 cores and 353 CPU-minutes for the two configurations
+(21,095 s for the macro's, 72 s for the column's), against 200 CPU-minutes. Per bench, from
+scripts/bench_times.py on that run (wall seconds, each run on one thread):
 
 | Bench | Runs | Longest run (s) | Total (s) |
 |---|---|---|---|
-| margin | 150 | 154 | 10492 |
-| function | 5 | 1279 | 5816 |
-| retention | 32 | 245 | 3326 |
-| power | 1 | 414 | 414 |
-| access | 5 | 72 | 335 |
-| sense_window | 2 | 166 | 294 |
-| powerup | 5 | 26 | 119 |
-| stress | 2 | 53 | 102 |
-| vref | 5 | 10 | 41 (every run stopped at an .ic line, since mended) |
+| margin | 150 | 174 | 10869 |
+| function | 5 | 1205 | 5375 |
+| retention | 32 | 143 | 3215 |
+| vref | 5 | 99 | 467 |
+| power | 1 | 348 | 348 |
+| access | 5 | 67 | 267 |
+| sense_window | 2 | 148 | 230 |
+| powerup | 5 | 22 | 90 |
+| stress | 2 | 35 | 70 |
+| logic | 1 | 3 | 3 |
 | cell | 5 | 0 | 2 |
-| logic | 1 | 2 | 2 |
 
 The column's own configuration (`signoff run signoff/gc_column.toml`: DRC, LVS, extraction, read
 access and its fault) took 60 s and ended SIGNOFF PASS.
