@@ -10,6 +10,7 @@ CASE = ROOT / "tests" / "cases" / "stress_netlist.spice"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import stress  # noqa: E402
+from printed import figures  # noqa: E402
 
 NETS = ["in", "wl", "vdd", "vww", "bl", "out", "xcell.sn", "a", "b"]
 
@@ -57,15 +58,6 @@ def run(tmp_path, *extra, traces=None, binary=False):
                "--raw", str(raw), "--static", "1e-9,5e-9", "--start", "0",
                "--wordlines", "wl", *extra]
     return subprocess.run(command, capture_output=True, text=True)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
 
 
 def test_known_levels(tmp_path):

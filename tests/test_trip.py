@@ -9,20 +9,12 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import trip  # noqa: E402
+from printed import figures  # noqa: E402
 
 
 def run(*arguments):
     command = [sys.executable, str(ROOT / "scripts" / "trip.py"), *map(str, arguments)]
     return subprocess.run(command, capture_output=True, text=True)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
 
 
 def sweep(stored, flip, levels):
