@@ -37,9 +37,12 @@ signoff: build
 	    time signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
-	python3 scripts/bench_times.py build/signoff/hilgem/spec
-	cat signoff/pending
+# the bench times and the open items are printed whether or not the sign-off passed
+test: unit
+	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	python3 scripts/bench_times.py build/signoff/hilgem/spec || status=1; \
+	cat signoff/pending; \
+	exit $$status
 
 # access waveform at slow and a held 1 at fast, for the datasheet
 datasheet-plots: build

@@ -37,8 +37,12 @@ while index lt slots
 end
 alter @vgo[pwl] = wave
 
-* a bench that sets slot_grid_fixed keeps the grid built at an earlier run
+* a bench that sets slot_grid_fixed keeps the grid built at an earlier run, and one that sets
+* slot_no_grid holds its step short by tmax instead
 if $?slot_grid_fixed
+else
+if $?slot_no_grid
+  alter @vgrid[pwl] = [ 0 0 1n 0 ]
 else
   * The grid source's corners are breakpoints through each cycle, every fine_step for fine_span from
   * the go rise and every grid_step after it. Without them the step control can take one long step
@@ -62,4 +66,5 @@ else
     let index = index + 1
   end
   alter @vgrid[pwl] = wave
+end
 end

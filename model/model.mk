@@ -2,7 +2,7 @@ MODEL_CORNERS := tt slow fast sf fs
 MODEL_TEMPS := 0,27,55,85
 MODEL_JOBS ?= 2
 MODEL_SWEEP := build/model/sweep
-MODEL_SOURCES := $(wildcard model/*.py model/*.sp) benches/column_rig.spice benches/slots.ctl \
+MODEL_SOURCES := $(wildcard model/*.py model/*.sp) benches/column_rig.spice $(wildcard benches/*.ctl) \
 	$(wildcard spice/*.spice) signoff/hilgem.toml
 
 .PHONY: model-temperature model-refresh model-plots model-lognormal

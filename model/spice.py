@@ -69,7 +69,21 @@ def body(deck, cells, generated=None):
 
 
 def body_of_include(path):
-    return [line for line in path.read_text().splitlines() if line.split()[:1] != [".end"]]
+    """An included file's lines with its own includes written in, for the control files that
+    include one another."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".end"]:
+            continue
+        if words and words[0].lower() == ".include":
+            nested = (path.parent / words[1].strip("\"'")).resolve()
+            if not nested.is_file():
+                raise SimulationError(f"{path}: cannot read {words[1]}")
+            lines += body_of_include(nested)
+            continue
+        lines.append(line)
+    return lines
 
 
 def run(corner, deck, name, params=None, header=None, generated=None):

@@ -24,16 +24,20 @@ def test_known_durations(tmp_path):
     run_folder(tmp_path, "margin", "tt_2", 100, 130)
     run_folder(tmp_path, "logic", "tt", 50, 52, command=True)
     found = bench_times.times(tmp_path)
-    assert sorted(found["margin"]) == [30, 60]
-    assert found["logic"] == [2]
+    assert sorted(end - start for start, end in found["margin"]) == [30, 60]
+    assert found["logic"] == [(50, 52)]
 
 
-def test_longest_and_total_printed(tmp_path):
+def test_longest_cpu_and_wall_printed(tmp_path):
     run_folder(tmp_path, "margin", "tt_1", 100, 130)
-    run_folder(tmp_path, "margin", "tt_2", 100, 190)
+    run_folder(tmp_path, "margin", "tt_2", 110, 200)
+    run_folder(tmp_path, "access", "slow", 0, 5)
     done = subprocess.run([sys.executable, bench_times.__file__, str(tmp_path)], capture_output=True, text=True)
     assert done.returncode == 0
-    assert done.stdout.split("\n")[1].split() == ["margin", "2", "90", "120"]
+    lines = done.stdout.split("\n")
+    assert lines[1].split() == ["access", "1", "5", "5", "5"]
+    assert lines[2].split() == ["margin", "2", "90", "120", "100"]
+    assert lines[3].split() == ["all", "125"]
 
 
 def test_missing_log_fails(tmp_path):

@@ -278,6 +278,17 @@ def test_deck_body_drops_cells_and_writes_in_files(tmp_path):
         spice.body(deck, [])
 
 
+def test_deck_body_writes_in_nested_includes(tmp_path):
+    deck = tmp_path / "deck.sp"
+    (tmp_path / "outer.ctl").write_text("let a = 1\n.include inner.ctl\nlet c = 3\n")
+    (tmp_path / "inner.ctl").write_text("let b = 2\n")
+    deck.write_text("title\n.control\n.include outer.ctl\n.endc\n.end\n")
+    assert spice.body(deck, []) == [".control", "let a = 1", "let b = 2", "let c = 3", ".endc"]
+    (tmp_path / "inner.ctl").unlink()
+    with pytest.raises(spice.SimulationError, match="cannot read inner.ctl"):
+        spice.body(deck, [])
+
+
 # tables for the datasheet
 
 def test_transistor_samples_leave_the_nominal_run_out():
