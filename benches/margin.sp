@@ -48,6 +48,8 @@ let nominal = 0.3
 let most = 10
 let half = 0.5*supply
 let held = vector(16)*0
+let hold_abstol = 1e-15
+let hold_gmin = 1e-15
 save v(xrig.xcol.xc0_sn) v(xrig.xcol.xc1_sn) v(xrig.xcol.xc2_sn) v(xrig.xcol.xc3_sn)
 + v(xrig.xcol.xc4_sn) v(xrig.xcol.xc5_sn) v(xrig.xcol.xc6_sn) v(xrig.xcol.xc7_sn)
 + v(xrig.xcol.xc8_sn) v(xrig.xcol.xc9_sn) v(xrig.xcol.xc10_sn) v(xrig.xcol.xc11_sn)

@@ -2,7 +2,10 @@
 * needs the held state from held.ctl, read_row, read_level, supply, half, go_delay, read_span
 * and active_step; leaves q_read, rbl and decided in the const plot
 
-* the storage nodes start from the held levels that held.ctl set
+* The storage nodes start from the held levels that held.ctl set. A read runs at the default
+* abstol and gmin; at 1e-15 the step control stalled on a read's edges (doc/notes on the column
+* benches' step control).
+option abstol=1e-12 gmin=1e-12
 alter vref dc = $&read_level
 
 * one slot, the row and rd rise at 0.2 ns and go follows; ngspice cannot index a vector of one

@@ -51,6 +51,8 @@ let oldest = 10
 let most = 24
 let half = 0.5*supply
 let held = vector(16)*0
+let hold_abstol = 1e-15
+let hold_gmin = 1e-17
 save v(xrig.xcol.xc0_sn) v(xrig.xcol.xc1_sn) v(xrig.xcol.xc2_sn) v(xrig.xcol.xc3_sn)
 + v(xrig.xcol.xc4_sn) v(xrig.xcol.xc5_sn) v(xrig.xcol.xc6_sn) v(xrig.xcol.xc7_sn)
 + v(xrig.xcol.xc8_sn) v(xrig.xcol.xc9_sn) v(xrig.xcol.xc10_sn) v(xrig.xcol.xc11_sn)
@@ -73,6 +75,7 @@ let slot_step = vector(slots)*0
 let slot_sel1[0] = supply
 let slot_d[0] = supply
 let slot_sel0[1] = supply
+option abstol=1e-12 gmin=1e-12
 set slot_no_grid
 .include slots.ctl
 unset slot_no_grid
@@ -108,6 +111,7 @@ while finished = 0
 .include hold_levels.ctl
   let hold_span = write_one + age - write_end - 0.2n - go_delay
   let hold_step = hold_span/50
+  option abstol=$&hold_abstol gmin=$&hold_gmin
   tran 10p $&hold_span 0 $&hold_step
   if length(time) lt 3
     echo "error: the hold of the probe at $&age s did not run"

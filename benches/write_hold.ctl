@@ -1,6 +1,8 @@
 * the writes of the slots that the bench has set, then one hold, for the column benches; included
-* inside a .control block. Needs what slots.ctl needs and hold, active_step and held; leaves held
-* at the levels with which a read's go comes hold after the go of the last write.
+* inside a .control block. Needs what slots.ctl needs and hold, active_step, held, hold_abstol and
+* hold_gmin; leaves held at the levels with which a read's go comes hold after the go of the last
+* write. The writes run at the default abstol and gmin, the hold at the bench's.
+option abstol=1e-12 gmin=1e-12
 set slot_no_grid
 .include slots.ctl
 unset slot_no_grid
@@ -22,5 +24,6 @@ let hold_step = hold/50
 if hold_step gt 1u
   let hold_step = 1u
 end
+option abstol=$&hold_abstol gmin=$&hold_gmin
 tran 10p $&hold_span 0 $&hold_step
 .include held.ctl

@@ -49,3 +49,16 @@ every write and read. Their figures are within a bracket step (20 mV) of the 0.0
 both corners, and on the safe side of it. The margin of a 0 at slow, the row's worst, reads 10 mV
 below the reference. The function bench keeps trtol 7 with its 0.2 ns step, because its figure is
 the count of correct bits. A maximum step of 0.5 ns there read 476 of 512 bits at tt.
+
+## Aborts at abstol 1e-15
+
+With that fix, slow sample 6 aborted with 'timestep too small' 3.5 ns into its first read, naming
+VREF. The step had been 0.5 ns and was cut 14 times to 6e-22 s without converging. The same read
+finished with a 0.2 ns limit, with trtol 2 and with trap, and aborted again with the sparse
+solver. The decks hold abstol at 1e-15 for the femtoamperes of the hold, and at that tolerance the
+current test cannot pass once the step is short, because the devices' charge currents carry more
+rounding than that. The reads and writes now run at the default abstol and gmin (1e-12) and the
+holds at the deck's own, set with `option` before each transient. A gmin of 1e-12 on the read
+bitline's junctions draws about 10 pA against microamperes of read current. That sample then read a
+margin of 163 mV for its 0, against 169 to 178 mV from the settings that had also finished, which is
+within a bracket step.
