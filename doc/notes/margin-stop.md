@@ -32,3 +32,7 @@ time, so the schedule was rewritten a fraction of a nanosecond before the slot's
 and the breakpoint grid that is rewritten at each stop is no longer protecting that cycle. A search
 that does not depend on breakpoints set after a resume (fresh transients for the reads, as in the
 retention bench, or a global step limit through the read slots) is the next attempt.
+
+The search has since stopped resuming altogether: every read is a transient of its own from the
+storage nodes held at their levels after the hold (note on the column benches' step control), and
+the sf sample that aborted after a resume finishes.
