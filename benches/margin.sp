@@ -42,12 +42,13 @@ xrig go rd wr d sel0 sel1 q done vref vdd vww 0 column_rig
 .control
 let go_width = 16n
 let read_span = 10.5n
-let active_step = 0.5n
+let active_step = 0.2n
 let resolution = 20m
 let nominal = 0.3
 let most = 10
 let half = 0.5*supply
 let held = vector(16)*0
+let reruns = 0
 let hold_abstol = 1e-15
 let hold_gmin = 1e-15
 save v(xrig.xcol.xc0_sn) v(xrig.xcol.xc1_sn) v(xrig.xcol.xc2_sn) v(xrig.xcol.xc3_sn)
@@ -87,5 +88,6 @@ echo "sn1_mv = $&sn1_mv"
 echo "rbl0_mv = $&rbl0_mv"
 echo "rbl1_mv = $&rbl1_mv"
 echo "reads_made = $&reads_total"
+echo "transient_reruns = $&reruns"
 .endc
 .end

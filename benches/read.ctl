@@ -1,6 +1,6 @@
 * one read of the column rig from a held state, included inside a .control block
 * needs the held state from held.ctl, read_row, read_level, supply, half, go_delay, read_span
-* and active_step; leaves q_read, rbl and decided in the const plot
+* and active_step, and reruns for checked_tran.ctl; leaves q_read, rbl and decided in the const plot
 
 * The storage nodes start from the held levels that held.ctl set. A read runs at the default
 * abstol and gmin; at 1e-15 the step control stalled on a read's edges (doc/notes on the column
@@ -29,11 +29,9 @@ unset slot_no_grid
 
 * The run ends once the latch has decided, with go still high.
 let read_stop = slot_time[0] + go_delay + read_span
-tran 10p $&read_stop 0 $&active_step
-if length(time) lt 3
-  echo "error: the read of row $&read_row at vref $&read_level V did not run"
-  quit 1
-end
+let tran_stop = read_stop
+let tran_step = active_step
+.include checked_tran.ctl
 set read_plot = $curplot
 let settled = read_stop - 0.2n
 let sense = -1

@@ -40,7 +40,7 @@ let slot = 20n
 let go_delay = 1n
 let go_width = 16n
 let read_span = 10.5n
-let active_step = 0.5n
+let active_step = 0.2n
 let nominal = 0.3
 let limit = 80m
 let first_age = 10.24m
@@ -51,6 +51,7 @@ let oldest = 10
 let most = 24
 let half = 0.5*supply
 let held = vector(16)*0
+let reruns = 0
 let hold_abstol = 1e-15
 let hold_gmin = 1e-17
 save v(xrig.xcol.xc0_sn) v(xrig.xcol.xc1_sn) v(xrig.xcol.xc2_sn) v(xrig.xcol.xc3_sn)
@@ -81,7 +82,9 @@ set slot_no_grid
 unset slot_no_grid
 let write_end = slot_time[1] + slot
 let write_one = slot_time[0] + go_delay
-tran 10p $&write_end 0 $&active_step
+let tran_stop = write_end
+let tran_step = active_step
+.include checked_tran.ctl
 .include held.ctl
 let written = held
 
@@ -189,5 +192,6 @@ end
 
 echo "sn_40us_mv = $sn_40us_mv"
 echo "probes = $&probes"
+echo "transient_reruns = $&reruns"
 .endc
 .end

@@ -41,12 +41,13 @@ xrig go rd wr d sel0 sel1 q done vref vdd vww 0 column_rig
 .control
 let go_width = 16n
 let read_span = 10.5n
-let active_step = 0.5n
+let active_step = 0.2n
 let resolution = 20m
 let nominal = 0.3
 let most = 10
 let half = 0.5*supply
 let held = vector(16)*0
+let reruns = 0
 let hold_abstol = 1e-15
 let hold_gmin = 1e-15
 save v(xrig.xcol.xc0_sn) v(xrig.xcol.xc1_sn) v(xrig.xcol.xc2_sn) v(xrig.xcol.xc3_sn)
@@ -96,5 +97,6 @@ echo "trip0_mv = $&trip0_mv"
 echo "trip1_mv = $&trip1_mv"
 echo "margin_mv = $&margin_mv"
 echo "wrong_decisions = $&wrong"
+echo "transient_reruns = $&reruns"
 .endc
 .end

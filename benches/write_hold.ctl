@@ -7,7 +7,9 @@ set slot_no_grid
 .include slots.ctl
 unset slot_no_grid
 let write_end = slot_time[slots - 1] + slot
-tran 10p $&write_end 0 $&active_step
+let tran_stop = write_end
+let tran_step = active_step
+.include checked_tran.ctl
 .include held.ctl
 
 * the hold, a transient of its own from the written levels with every source at its last value

@@ -65,3 +65,13 @@ holds at the deck's own, set with `option` before each transient. A gmin of 1e-1
 bitline's junctions draws about 10 pA against microamperes of read current. That sample then read a
 margin of 163 mV for its 0, against 169 to 178 mV from the settings that had also finished, which is
 within a bracket step.
+
+## Aborts with a 0.5 ns step
+
+In the clean-clone run of b1c42d1, tt sample 13 aborted 1.5 ns after the go of its third read
+(VREF 0.64 V), again naming VREF, with abstol at 1e-12. Its last steps were 0.5 ns long, and the
+step that reached the replica's switching found no solution at any length. The same read finished
+with 0.2 ns and with 0.3 ns steps. The column benches now hold their writes and reads to 0.2 ns,
+and a write or read transient that still stops short is run again once with a quarter of the step
+(benches/checked_tran.ctl). Each deck prints the count as transient_reruns. With a 0.5 ns limit
+that sample's read was rerun this way and finished.
