@@ -147,10 +147,9 @@ until a replica write word line has fallen below MW's threshold. DONE ends the c
 Characteristics
 ---------------
 
-Every figure is from the sign-off run of commit cf83d68 on a clean clone, where every row was met
-except the read margin: seven of its 150 runs stopped without a crossing, a fault of the bench's
-stop after a resume, which is mended only in part (one sf sample still aborts), so the margin
-figures below are the worst of the runs that finished. The power row is met by 0.02 uW.
+Every figure is from the sign-off run of commit 31cd260 on a clean clone, where every run finished
+and every row was met except the model's agreement at tt and 27 C (see Retention and read errors). The power
+row is met by 0.02 uW.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +175,7 @@ figures below are the worst of the runs that finished. The power row is met by 0
      - extracted column
      - retention
    * - Read margin 40 us after a write, 30 samples, at least 80 mV
-     - 152.7 mV (slow, 25 samples), 205.4 mV (fs)
+     - 153.3 mV (slow), 204.7 mV (fs)
      - all five
      - extracted column
      - margin
@@ -231,7 +230,7 @@ figures below are the worst of the runs that finished. The power row is met by 0
      - extracted column
      - sense_window
    * - Sense margin of nominal devices, at least 80 mV
-     - 169.6 mV
+     - 166.1 mV
      - slow, fs
      - extracted column
      - sense_window

@@ -108,13 +108,14 @@ built yet is marked so, and its row stands in signoff/pending.
        switching event and the solution goes to NaN.
      - blocks every corner and mismatch row
      - The function bench starts at full supply with the column latches set and holds its step
-       to 0.2 ns; the column benches start at full supply with their storage nodes set and
-       breakpoints through each cycle; the power bench has breakpoints through its supply ramp and
-       its refresh. The trip search stops past each slot's time, not on it (note on the stalled
-       margin search).
-     - in the clean-clone run of cf83d68 every run finished except 7 of 150 margin runs, whose
-       stop was then mended in part: one sf sample still aborts after a resume (pending); the
-       function bench with every row 0 and then every row 1 (make function-solid, outside CI)
+       to 0.2 ns; the power bench has breakpoints through its supply ramp and its refresh. Every
+       column read and write is a transient of its own, started from the storage nodes held at
+       their levels, at trtol 1 with steps of at most 0.2 ns and the default abstol (holds keep the
+       deck's own); one that still stops short is run again once at a quarter of the step (note on
+       the column benches' step control).
+     - in the clean-clone run of 31cd260 every run finished, none was run again, and every row was
+       met but the model's at tt and 27 C (pending); the function bench with every row 0 and then
+       every row 1 (make function-solid, outside CI)
    * - R11
      - fs, a stored 0 read 70 mV above VREF: the predischarge returns 0.67 ns after SAE, before
        the latch has resolved, and flips it.
@@ -189,11 +190,12 @@ built yet is marked so, and its row stands in signoff/pending.
    * - R19
      - Margin and retention printed as bounds.
      - the model can't be fitted
-     - Both trip points are found as crossings by a search in one transient; retention is found by
-       reads at the margin limit in fresh transients and refined to a bracket of 1.2.
-     - margin and retention rows print values at their corners (retention 18.8 ms at fast, 89.3 ms
-       at tt and 85 C); at tt and 27 C a transient does not resolve the leakage (note on
-       retention at 27 C)
+     - Both trip points are found as crossings by reads at stepped VREF from the same held state;
+       retention is found by reads at the margin limit after holds of their own and refined to a
+       bracket of 1.2.
+     - margin and retention rows print values at their corners (clean-clone run of 31cd260: margin
+       153.3 mV at slow, retention 18.8 ms at fast, 89.3 ms at tt and 85 C); at tt and 27 C a
+       transient does not resolve the leakage (note on retention at 27 C)
    * - R20
      - Refresh energy 9.1 pJ a row, more than twice what a refresh needs.
      - 7 % margin on the 4 uW row

@@ -105,15 +105,15 @@ row rise to 0.40 V at the fast corner (doc/stress.rst).
 
 ## Results
 
-The figures come from the sign-off run on a clean clone (`.ci/run`, commit cf83d68, 8 cores),
+The figures come from the sign-off run on a clean clone (`.ci/run`, commit 31cd260, 8 cores),
 except where a row names another run. Column 0 of the core, the column in every column benchmark
 and every gain cell are the extracted layout; the other periphery is schematic with estimated wire
 loads. Rows marked model come from the retention model (doc/model.rst). The drawn column's own
-configuration ended SIGNOFF PASS. The macro's ended SIGNOFF FAIL: 7 of the 150 margin runs stopped
-without a crossing (5 at slow, one at sf, one at fs) because a stop after a resume was missed. The
-stop was mended after the run, and in reruns at slow, sf and fs (`signoff sim`, outside CI) one sf
-sample still aborts after a resume, so the margin row is on signoff/pending (doc/notes on the
-stalled margin search). No whole clean-clone run has been made since.
+configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN: every run finished and every row
+was met except the model's agreement at tt and 27 C, which is on signoff/pending. Each column read
+is a transient of its own from the storage nodes held at their levels, with its steps under
+truncation-error control (doc/notes on the column benches' step control); no transient had to be
+run again.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
@@ -121,7 +121,7 @@ stalled margin search). No whole clean-clone run has been made since.
 | Checkerboard and inverse, every corner | 512 bits | 512 at every corner | all five | met |
 | Read access, RWL rise to valid Q, extracted column | at most 8 ns | 5.36 ns | slow | met |
 | Retention, worst of 30 samples | at least 50 us | 18.8 ms (63.2 ms at best) | fast | met |
-| Read margin 40 us after a write, worst of 30 | at least 80 mV | 152.7 mV at slow in 25 samples, 205.4 (fs), 211.3 (sf), 227.1 (fast), 240.5 (tt); 7 runs gave no value | all five | open |
+| Read margin 40 us after a write, worst of 30 | at least 80 mV | 153.3 mV at slow, 204.7 (fs), 218.0 (sf), 232.2 (tt), 254.6 (fast) | all five | met |
 | Retention plus refresh power | at most 4 uW | 3.98 uW (9.58 pJ a row, 0.14 uW idle) | tt | met |
 | Model against transistor retention | within 20 % | 2.8 % at fast (model); at tt and 27 C the transistors give no figure (doc/notes on retention at 27 C) | tt, fast | open at tt |
 | Retention, typical at 85 C (stretch) | at least 1 ms | 89.3 ms | tt | met, gates nothing |
@@ -138,7 +138,7 @@ The project's own rows:
 | Refresh cycle, GO to DONE | at most 18 ns | 8.11 to 16.74 ns | met |
 | RWL droop with 16 read currents | at most 100 mV | 12.3 to 27.3 mV | met |
 | Reads 40 mV either side of each trip point | no wrong decision | 0 at slow and fs | met |
-| Read margin of nominal devices, sense-window search | at least 80 mV | 169.6 mV at slow, 222.7 mV at fs | met |
+| Read margin of nominal devices, sense-window search | at least 80 mV | 166.1 mV at slow, 223.9 mV at fs | met |
 | Largest static thick-oxide VGS and VGD | at most 3.3 V | 2.43 V (fast), 2.53 V (sf) | met |
 | Largest thin-oxide VGS, VGD or VDS beside thick-oxide devices | at most 1.65 V | 1.50 V (fast), 1.26 V (sf) | met |
 | Word line above VWW | at most 20 mV | 3.5 mV (fast) | met |
@@ -158,29 +158,30 @@ write back row 0, reads all rows, then writes and reads the inverse. Each access
 cycles and the transient stops on the host's last check, 2.70 us at tt. Crossings away from the
 sign-off corners are in doc/crossings.rst.
 
-The whole of `.ci/run` took 63.5 minutes on 8 cores and 398 CPU-minutes (397 for the macro's
-configuration, 1.1 for the column's) against 200 CPU-minutes, so it fits in 120 minutes only on
-more than two cores (doc/notes on the CI budget). Per bench, from
-scripts/bench_times.py on that run (wall seconds, each run on one thread):
+The whole of `.ci/run` took 63.1 minutes on 8 cores and 468 CPU-minutes (466 for the macro's
+configuration, 1.5 for the column's) against 200 CPU-minutes, so it fits in 120 minutes only on
+more than two cores (doc/notes on the CI budget). Per bench, from scripts/bench_times.py on that
+run (seconds; each run has one thread, so the sum of its runs is a bench's CPU time, and its wall
+time is the span from its first run's start to its last run's end):
 
-| Bench | Runs | Longest run (s) | Total (s) |
-|---|---|---|---|
-| margin | 150 | 127 | 10642 |
-| function | 5 | 1869 | 9176 |
-| retention | 31 | 241 | 5724 |
-| vref | 5 | 164 | 751 |
-| model | 2 | 209 | 416 |
-| power | 1 | 388 | 388 |
-| access | 5 | 68 | 261 |
-| flow | 1 | 239 | 239 |
-| sense_window | 2 | 106 | 195 |
-| powerup | 5 | 17 | 81 |
-| stress | 2 | 38 | 74 |
-| logic | 1 | 14 | 14 |
-| cell | 5 | 0 | 2 |
+| Bench | Runs | Longest run | CPU | Wall |
+|---|---|---|---|---|
+| margin | 150 | 138 | 13057 | 1956 |
+| function | 5 | 1672 | 8133 | 1672 |
+| retention | 31 | 159 | 3783 | 3246 |
+| vref | 5 | 162 | 752 | 177 |
+| model | 2 | 225 | 418 | 225 |
+| power | 1 | 417 | 417 | 417 |
+| access | 5 | 66 | 285 | 3327 |
+| sense_window | 2 | 149 | 271 | 149 |
+| flow | 1 | 262 | 262 | 262 |
+| powerup | 5 | 23 | 100 | 41 |
+| stress | 2 | 44 | 85 | 62 |
+| logic | 1 | 15 | 15 | 15 |
+| cell | 5 | 0 | 2 | 2 |
 
-The wall times are those of runs that shared eight cores, so the function runs, which overlapped
-the retention and margin runs, took longer than alone (1295 CPU-s at slow alone).
+The runs shared eight cores, so a run that overlapped others took longer than alone (the function
+bench at slow takes about 1295 CPU-s alone). The planted faults took a further 193 s.
 
 ## Files
 

@@ -1,10 +1,9 @@
 # CI budget
 
 CI must finish within 120 minutes on two cores, 200 CPU-minutes for the whole of `.ci/run`. The
-sign-off run of the macro does not fit. Almost all of its time goes to transient runs of
-transistor circuits, one thread each, whose cost is set by the number of PSP device evaluations:
-a margin sample spends 50 of its 56 s of analysis in loading the matrix (4557 time points, 16453
-iterations, at slow).
+sign-off run of the macro does not fit, and with the figures converged in their time step it fits
+less well than before. Almost all of its time goes to transient runs of transistor circuits, one
+thread each, whose cost is set by the number of PSP device evaluations.
 
 ## Attempts
 
@@ -16,22 +15,28 @@ iterations, at slow).
    and a 40 mV search resolution 12 %, and neither was kept.
 3. Retention probes that start near the fast corner's retention and leave the 0 unread while
    halving: 9 to 5 probes a sample.
-
-The function bench grew with the two-cycle control logic only from 18 to 19 CPU-minutes at tt
-(idle cycles are cheap), but its step limit had to come down to 0.2 ns for the slow corner, about
-21.5 CPU-minutes a corner.
+4. Reads as transients of their own from a held state, with a step limit in place of the breakpoint
+   grid and no VREF settling before each read: a margin sample from about 67 to 45 s at 0.2 ns and
+   trtol 7. Those figures were up to 170 mV off at the fast corner (note on the column benches'
+   step control). Under truncation-error control (trtol 1, 0.2 ns) a sample takes about 90 CPU-s:
+   two writes of about 15 s, a hold of 2 s and 8 to 14 reads of about 6 s, each with its own
+   operating point of about 1 s.
 
 ## Where the time goes
 
-Estimated from the runs above for one clean-clone run: margin 150 samples at about 60 s (150
-CPU-minutes), function 5 corners at about 21 (105), retention 30 samples at 105 s and the stretch
-run (55), the VREF bench with the rig beside the macro (12), model, power, access, sense window,
-stress, power-up and the faults (about 30). The locked rows fix the sample counts and corners.
+The clean-clone run of 31cd260 took 468 CPU-minutes, 63.1 minutes on 8 cores: margin 218 (150
+samples at 87 s), function 136 (five corners on shared cores; about 22 a corner alone), retention 63
+(31 runs at 122 s), the VREF bench 13, model, power, access, sense window, flow, power-up and
+stress 30 together, the planted faults about 3 and the column's configuration 1.5. The locked rows
+fix the sample counts and corners.
 
-## Open
+## Why it does not fit
 
-Two levers remain and neither is built: a margin search that starts near each sample's trip
-point, found from the nominal run's offset between the bitline at the sense instant and the trip,
-which would save two to three reads of about 4.5 s each per sample; and a lighter rig whose
-fifteen idle rows and the timing generator's delay cells are not evaluated at every time point.
-Neither brings the run under 200 CPU-minutes on its own.
+The locked rows fix 150 margin samples, 30 retention samples and the function bench at five
+corners. A margin sample needs two writes, a 40 us hold and a trip search on each side with a
+20 mV bracket, at least three reads a side, and a read with fewer time points through the
+replica's edges either gave figures off by tens of millivolts or aborted (note on the column
+benches' step control). At about 87 CPU-s a sample, the margin row
+alone takes some 218 CPU-minutes, more than the whole budget, and the function bench another 100.
+Neither a search started near each trip point (two reads a sample saved, about 12 %) nor a
+lighter rig (which R13 rules out, since the rig must carry the array's loads) closes that.
