@@ -18,9 +18,10 @@ thread each, whose cost is set by the number of PSP device evaluations.
 4. Reads as transients of their own from a held state, with a step limit in place of the breakpoint
    grid and no VREF settling before each read: a margin sample from about 67 to 45 s at 0.2 ns and
    trtol 7. Those figures were up to 170 mV off at the fast corner (note on the column benches'
-   step control). Under truncation-error control (trtol 1, 0.2 ns) a sample takes about 90 CPU-s:
-   two writes of about 15 s, a hold of 2 s and 8 to 14 reads of about 6 s, each with its own
-   operating point of about 1 s.
+   step control). Under truncation-error control (trtol 1, 0.2 ns) slow sample 1 took 66 CPU-s alone
+   (by hand from the run folder of 31cd260): 2 s to read the deck and find the first operating
+   point, 13 s for the two writes (624 time points), 1.6 s for the hold and 12 reads of 4.1 s each,
+   0.8 s of which is the read's own operating point.
 
 ## Where the time goes
 
@@ -36,7 +37,7 @@ The locked rows fix 150 margin samples, 30 retention samples and the function be
 corners. A margin sample needs two writes, a 40 us hold and a trip search on each side with a
 20 mV bracket, at least three reads a side, and a read with fewer time points through the
 replica's edges either gave figures off by tens of millivolts or aborted (note on the column
-benches' step control). At about 87 CPU-s a sample, the margin row
-alone takes some 218 CPU-minutes, more than the whole budget, and the function bench another 100.
+benches' step control). At 66 to 87 CPU-s a sample (alone and on shared
+cores), the margin row alone takes 165 to 218 CPU-minutes, near or above the whole budget, and the function bench another 100.
 Neither a search started near each trip point (two reads a sample saved, about 12 %) nor a
 lighter rig (which R13 rules out, since the rig must carry the array's loads) closes that.
