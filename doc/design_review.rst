@@ -65,10 +65,12 @@ built yet is marked so, and its row stands in signoff/pending.
    * - R8
      - The sign-off run takes hours at a fixed fine step.
      - CI limit
-     - Decks leave the step to the sources' breakpoints and the error control, with a coarse
-       maximum in holds; retention comes from one hold transient with log-spaced probes.
-     - CI prints each bench's time; a clean-clone CI run took 44 minutes on 8 cores, the
-       function bench up to 30 minutes a corner (README)
+     - Decks hold the step short only through active windows, with a coarse maximum in holds;
+       the column benches run each hold and each read as a transient of its own, and retention
+       probes are holds of their own from the written levels.
+     - CI prints each bench's CPU and wall time; the clean-clone run of 31cd260 took 63 minutes on
+       8 cores and 468 CPU-minutes, over the 200 of the budget (README; pending, note on the CI
+       budget)
    * - R9
      - The replica bitline is clamped by its own dummy read devices and SAE never fires.
      - breaks function
