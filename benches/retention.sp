@@ -115,11 +115,9 @@ while finished = 0
   let hold_span = write_one + age - write_end - 0.2n - go_delay
   let hold_step = hold_span/50
   option abstol=$&hold_abstol gmin=$&hold_gmin
-  tran 10p $&hold_span 0 $&hold_step
-  if length(time) lt 3
-    echo "error: the hold of the probe at $&age s did not run"
-    quit 1
-  end
+  let tran_stop = hold_span
+  let tran_step = hold_step
+.include checked_tran.ctl
 
   * stored 1 level 40 us after its write, from the first probe
   if probes = 0

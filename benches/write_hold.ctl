@@ -27,5 +27,7 @@ if hold_step gt 1u
   let hold_step = 1u
 end
 option abstol=$&hold_abstol gmin=$&hold_gmin
-tran 10p $&hold_span 0 $&hold_step
+let tran_stop = hold_span
+let tran_step = hold_step
+.include checked_tran.ctl
 .include held.ctl
