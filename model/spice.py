@@ -57,15 +57,21 @@ def body(deck, cells, generated=None):
             lines += generated[words[1]].splitlines()
             continue
         if words and words[0].lower() == ".include":
-            path = (Path(deck).parent / words[1].strip("\"'")).resolve()
+            path = included(Path(deck), words[1])
             if path.suffix == ".spice" and path.stem in cells and path.parent == ROOT / "spice":
                 continue
-            if not path.is_file():
-                raise SimulationError(f"{deck}: cannot read {words[1]}")
             lines += body_of_include(path)
             continue
         lines.append(line)
     return lines
+
+
+def included(parent, name):
+    """The file that an .include line of parent names, relative to parent's folder."""
+    path = (parent.parent / name.strip("\"'")).resolve()
+    if not path.is_file():
+        raise SimulationError(f"{parent}: cannot read {name}")
+    return path
 
 
 def body_of_include(path):
@@ -77,10 +83,7 @@ def body_of_include(path):
         if words[:1] == [".end"]:
             continue
         if words and words[0].lower() == ".include":
-            nested = (path.parent / words[1].strip("\"'")).resolve()
-            if not nested.is_file():
-                raise SimulationError(f"{path}: cannot read {words[1]}")
-            lines += body_of_include(nested)
+            lines += body_of_include(included(path, words[1]))
             continue
         lines.append(line)
     return lines
