@@ -88,10 +88,13 @@ def flat_macro():
 
 
 def checkerboard():
+    # set 0.1 V under the levels that a write leaves at tt (1.10 V and -0.12 V), because the supply
+    # ramp lifts every storage node by about that much through the read device's gate-to-well
+    # capacitance
     lines = [HEAD.replace("; edit", ", initial checkerboard for the power bench; edit")]
     for index in COLUMNS:
         for row in ROWS:
-            level = "{vdd-0.15}" if (row + index) % 2 else "0"
+            level = "{vdd-0.2}" if (row + index) % 2 else "-0.2"
             lines.append(f".ic v(xcol{index}.xc{row}.sn)={level}")
     return lines
 
