@@ -9,6 +9,10 @@ XBD D_B D VDD VSS sg13g2_buf_1
 XBS0 SEL0_B SEL0 VDD VSS sg13g2_buf_1
 XBS1 SEL1_B SEL1 VDD VSS sg13g2_buf_1
 
+* write-back select, low in host reads and writes and high in refreshes and idle, as the logic's
+XXWB WB_L RD WR VDD VSS sg13g2_xnor2_1
+XBWB WB WB_L VDD VSS sg13g2_buf_2
+
 XTG GO_B RD_B WR_B PRE RWL_EN SAE WWL_EN WEN DONE VDD VWW VSS timing_gen
 
 * rows 0 and 1; the other 14 rows hold their cells
@@ -17,7 +21,7 @@ XRWL0 SEL0_B RWL_EN RWL0 VDD VSS rwl_driver
 XWWL1 SEL1_B WWL_EN WWL1 VDD VWW VSS wwl_driver
 XRWL1 SEL1_B RWL_EN RWL1 VDD VSS rwl_driver
 
-XCOL VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS WWL1 WWL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS RWL1 RWL0 PRE SAE WEN D_B Q VREF VDD VSS gc_column
+XCOL VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS WWL1 WWL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS RWL1 RWL0 PRE SAE WEN WB D_B Q VREF VDD VSS gc_column
 
 * the other 15 columns, each device standing for 15 in parallel
 * row 0 reads 15 zeros at 0 V, the most read current and droop that the row can carry
@@ -40,6 +44,10 @@ XOSWN VSS SAE_REST VSS VSS sg13_lv_nmos w=18u l=0.13u ng=60
 XOWP VDD WEN VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=15
 XOWN VSS WEN VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=15
 
+* 15 write drivers' write-back gates
+XOBP VDD WB VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=15
+XOBN VSS WB VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=15
+
 * 14 idle rows' driver enable gates
 XORP VDD RWL_EN VDD VDD sg13_lv_pmos w=14u l=0.13u ng=14
 XORN VSS RWL_EN VSS VSS sg13_lv_nmos w=28u l=0.13u ng=14
@@ -54,6 +62,7 @@ XWRW1 RWL1 VSS cparasitic c=8f
 XWPRE PRE VSS cparasitic c=12f
 XWSAE SAE VSS cparasitic c=12f
 XWWEN WEN VSS cparasitic c=12f
+XWWB WB VSS cparasitic c=12f
 XWWEE WWL_EN VSS cparasitic c=12f
 XWREE RWL_EN VSS cparasitic c=12f
 .ends column_rig

@@ -9,6 +9,7 @@ module function_logic (
     output        go,
     output        rd,
     output        wr,
+    output        wb,
     output [15:0] dc,
     output [9:0]  bits_correct,
     output        finished
@@ -54,6 +55,7 @@ module function_logic (
         .go     (go),
         .rd     (rd),
         .wr     (wr),
+        .wb     (wb),
         .dc     (dc)
     );
 

@@ -23,7 +23,7 @@ alogic [logic_clk logic_refclk
 + logic_qc15 logic_qc14 logic_qc13 logic_qc12 logic_qc11 logic_qc10 logic_qc9 logic_qc8 logic_qc7 logic_qc6 logic_qc5 logic_qc4 logic_qc3 logic_qc2 logic_qc1 logic_qc0
 + logic_done]
 + [logic_row15 logic_row14 logic_row13 logic_row12 logic_row11 logic_row10 logic_row9 logic_row8 logic_row7 logic_row6 logic_row5 logic_row4 logic_row3 logic_row2 logic_row1 logic_row0
-+ logic_go logic_rd logic_wr
++ logic_go logic_rd logic_wr logic_wb
 + logic_dc15 logic_dc14 logic_dc13 logic_dc12 logic_dc11 logic_dc10 logic_dc9 logic_dc8 logic_dc7 logic_dc6 logic_dc5 logic_dc4 logic_dc3 logic_dc2 logic_dc1 logic_dc0
 + logic_bits9 logic_bits8 logic_bits7 logic_bits6 logic_bits5 logic_bits4 logic_bits3 logic_bits2 logic_bits1 logic_bits0
 + logic_finished] function_logic
@@ -31,7 +31,7 @@ alogic [logic_clk logic_refclk
 * logic to core
 arow [logic_row15 logic_row14 logic_row13 logic_row12 logic_row11 logic_row10 logic_row9 logic_row8 logic_row7 logic_row6 logic_row5 logic_row4 logic_row3 logic_row2 logic_row1 logic_row0]
 + [bridge_row15 bridge_row14 bridge_row13 bridge_row12 bridge_row11 bridge_row10 bridge_row9 bridge_row8 bridge_row7 bridge_row6 bridge_row5 bridge_row4 bridge_row3 bridge_row2 bridge_row1 bridge_row0] logic_dac
-acontrol [logic_go logic_rd logic_wr] [bridge_go bridge_rd bridge_wr] logic_dac
+acontrol [logic_go logic_rd logic_wr logic_wb] [bridge_go bridge_rd bridge_wr bridge_wb] logic_dac
 adata [logic_dc15 logic_dc14 logic_dc13 logic_dc12 logic_dc11 logic_dc10 logic_dc9 logic_dc8 logic_dc7 logic_dc6 logic_dc5 logic_dc4 logic_dc3 logic_dc2 logic_dc1 logic_dc0]
 + [bridge_dc15 bridge_dc14 bridge_dc13 bridge_dc12 bridge_dc11 bridge_dc10 bridge_dc9 bridge_dc8 bridge_dc7 bridge_dc6 bridge_dc5 bridge_dc4 bridge_dc3 bridge_dc2 bridge_dc1 bridge_dc0] logic_dac
 
@@ -55,6 +55,7 @@ xrow0 ROW0 bridge_row0 VDD VSS sg13g2_buf_2
 xgo GO bridge_go VDD VSS sg13g2_buf_2
 xrd RD bridge_rd VDD VSS sg13g2_buf_2
 xwr WR bridge_wr VDD VSS sg13g2_buf_2
+xwb WB bridge_wb VDD VSS sg13g2_buf_2
 xdc15 DC15 bridge_dc15 VDD VSS sg13g2_buf_1
 xdc14 DC14 bridge_dc14 VDD VSS sg13g2_buf_1
 xdc13 DC13 bridge_dc13 VDD VSS sg13g2_buf_1

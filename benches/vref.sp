@@ -16,10 +16,12 @@ rref refsrc VREF 1k
 * GO is held for 20 ns, past DONE at slow, because no logic clears it here
 vgo go_src 0 pwl(0 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0 75n 0 75.1n {vdd} 95n {vdd} 95.1n 0)
 vrd rd_src 0 pwl(0 0 40n 0 40.1n {vdd})
+vwb wb_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 vrow0 row0_src 0 pwl(0 0 40n 0 40.1n {vdd} 70n {vdd} 70.1n 0)
 vrow1 row1_src 0 pwl(0 0 70.2n 0 70.3n {vdd} 100n {vdd})
 rgo go_src go_in 1k
 rrd rd_src rd_in 1k
+rwb wb_src wb_in 1k
 rrow0 row0_src row0_in 1k
 rrow1 row1_src row1_in 1k
 vlow low 0 0
@@ -29,6 +31,7 @@ rlow low low_in 1k
 xgo GO go_in VDD VSS sg13g2_buf_2
 xrd RD rd_in VDD VSS sg13g2_buf_2
 xwr WR low_in VDD VSS sg13g2_buf_2
+xwb WB wb_in VDD VSS sg13g2_buf_2
 xrow0 ROW0 row0_in VDD VSS sg13g2_buf_2
 xrow1 ROW1 row1_in VDD VSS sg13g2_buf_2
 xrow2 ROW2 low_in VDD VSS sg13g2_buf_2
@@ -62,7 +65,7 @@ xdc13 DC13 low_in VDD VSS sg13g2_buf_1
 xdc14 DC14 low_in VDD VSS sg13g2_buf_1
 xdc15 DC15 low_in VDD VSS sg13g2_buf_1
 
-xcore ROW15 ROW14 ROW13 ROW12 ROW11 ROW10 ROW9 ROW8 ROW7 ROW6 ROW5 ROW4 ROW3 ROW2 ROW1 ROW0 GO RD WR DC15 DC14 DC13 DC12 DC11 DC10 DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0 QC15 QC14 QC13 QC12 QC11 QC10 QC9 QC8 QC7 QC6 QC5 QC4 QC3 QC2 QC1 QC0 DONE VREF VDD VWW VSS hilgem_core
+xcore ROW15 ROW14 ROW13 ROW12 ROW11 ROW10 ROW9 ROW8 ROW7 ROW6 ROW5 ROW4 ROW3 ROW2 ROW1 ROW0 GO RD WR WB DC15 DC14 DC13 DC12 DC11 DC10 DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0 QC15 QC14 QC13 QC12 QC11 QC10 QC9 QC8 QC7 QC6 QC5 QC4 QC3 QC2 QC1 QC0 DONE VREF VDD VWW VSS hilgem_core
 
 * row 0 holds 0 and row 1 holds 1 in every column, the other rows 0
 .ic v(xcore.xcol0.xc0_sn)=0 v(xcore.xcol0.xc1_sn)={vdd-0.15} v(xcore.xcol0.xc2_sn)=0 v(xcore.xcol0.xc3_sn)=0 v(xcore.xcol0.xc4_sn)=0 v(xcore.xcol0.xc5_sn)=0 v(xcore.xcol0.xc6_sn)=0 v(xcore.xcol0.xc7_sn)=0

@@ -136,7 +136,9 @@ on a copy of the RBL load, on a replica RWL with a row's load, fires the sense e
 its bitline crosses an inverter threshold. The predischarge and RWL are held for three delay cells
 after SAE, so no latch is disturbed while it resolves a small input. For a write or a refresh the
 write drivers then drive WBL, the write word line pulses to VWW, and the write drivers hold WBL
-until a replica write word line has fallen below MW's threshold. DONE ends the cycle.
+until a replica write word line has fallen below MW's threshold. DONE ends the cycle. In a refresh
+each write driver takes the bit that its own column's latch has sensed, and in a host write its bit
+of the write data, so a refresh sends no data through the control logic.
 
 .. figure:: access_slow.png
 

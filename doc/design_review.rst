@@ -2,9 +2,10 @@ HILGEM design review
 ====================
 
 The plan was reviewed before design by reviewers who had no part in it, and a second review of the
-plan added the cases C1 to C4. The first landing was then read and simulated (R10 to R20). Each line
-gives the failing case, its severity, the fix and the test or run that covers it. A fix that is not
-built yet is marked so, and its row stands in signoff/pending.
+plan added the cases C1 to C4. The first landing was then read and simulated (R10 to R20), and P1
+was found later in the power bench. Each line gives the failing case, its severity, the fix and the
+test or run that covers it. A fix that is not built yet is marked so, and its row stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -207,14 +208,21 @@ built yet is marked so, and its row stands in signoff/pending.
        the replica word line is a quarter of a row behind a driver whose output stage is scaled to
        match (wwl_replica). That refresh took 10.9 pJ (run p1). The gate_up leg of both drivers is
        now narrowed as well (XGC 8 um, XGF and XGN 3 um), the read-data flops see DONE only in a
-       read, one inverter serves all falling-edge REFCLK flops, and DC follows the column latches
-       outside host writes, so a sleep refresh moves only the DC lines whose data changes. The
-       refresh takes 9.58 pJ (logic 0.99, buffers 0.23, timing generator 3.31, word-line drivers
-       2.81, read word-line drivers 0.37, columns 1.86) and 3.98 uW at tt (run p4, schematic with
-       extracted column 0), so the row is met by 0.02 uW (note on the refresh energy of a sleep
-       refresh).
+       read, one inverter serves all falling-edge REFCLK flops, and each column writes back its
+       own latch (P1). A sleep refresh of a checkerboard row after its neighbour's takes 9.56 pJ
+       (logic 0.78, buffers 0.15, timing generator 3.32, word-line drivers 2.82, read word-line
+       drivers 0.56, columns 1.93) and 3.97 uW at tt (run w3, schematic with extracted column 0).
+       The schematic columns carry no periphery wire estimates, which stands in signoff/pending
+       (notes on the refresh energy of a sleep refresh and on refresh data through the control
+       logic).
      - power bench at tt (row retention_power and its parts); access bench at every corner for
        the replica's tracking (rows write_release and refresh_cycle); logic bench
+   * - P1
+     - tt, checkerboard row refreshed after its neighbour: every QC, multiplexer and DC line
+       switches, 4.07 uW.
+     - misses 4 uW
+     - Each column writes back its own latch.
+     - power bench, row 2 after row 1
 
 Control-logic change
 --------------------
@@ -263,3 +271,41 @@ clock domains with metastable first synchroniser flops. Four faults were found.
      - false function result
      - The function bench stops on its host's last check, within 4.5 us.
      - function bench at every corner (2.70 us at tt)
+
+Write-back change
+-----------------
+
+The repair of P1 (write driver, column, core and control logic) was reviewed in its written form,
+before it was built, by a reviewer who had no part in it and was given only the specification and
+the change. The reviewer ran the logic's sequences in Icarus and simulated the new write driver at
+every corner. A write-back of a 1 reaches WBL 0.34 ns after WEN at slow, inside the 0.48 ns delay
+cell before the word line, and WB falls 0.16 ns after its CLK edge at slow, ahead of WEN in a host
+write. Two faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - A host access starts, CLK stops before the rise that clears its registers, and a sleep
+       refresh follows. WB and DC come from the access registers alone, so the refresh writes 0
+       or the host's data into every row it refreshes.
+     - corrupts the array, if a sleep refresh can meet a set access register
+     - WB is also held high by the sleep refresh's own active signal, and DC carries data only
+       while WR is high and RD low. The logic bench's sequences did not reach the case with the
+       unfixed logic.
+     - logic bench: the core model flags a refresh with WB low or DC not 0 and a host access with
+       WB high (986084 checks, 0 failures)
+   * - W2
+     - The energy figures came from sixteen schematic columns, without an all-0 row after an
+       all-1 row and without a wire estimate for Q's run up to the write driver.
+     - low, but the row is binding
+     - Measured on the sign-off configuration with the drawn column extracted (run w3) and with
+       five data patterns (note on refresh data through the control logic). The schematic columns
+       carry no estimate of any periphery line, Q's included, which stands in signoff/pending.
+     - power bench at tt

@@ -20,7 +20,7 @@ block wherever a testbench instantiates it outside the column.
 
 The first picture shows the periphery of two abutted columns (``build/gds/gc_column_pair.gds``,
 which the script writes beside the column), the second one gain cell. They are made by
-``python3 layout/render.py build/gds/gc_column_pair.gds doc/layout_column.png LYP 1200 -0.4 -0.2 10.4 71``
+``python3 layout/render.py build/gds/gc_column_pair.gds doc/layout_column.png LYP 1200 -0.4 -0.2 10.4 77``
 and ``python3 layout/render.py build/gds/gc_cell.gds doc/layout_cell.png LYP``, where LYP is
 ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp``.
 
@@ -37,7 +37,7 @@ Floorplan
    * - Metal2
      - RBL and WBL along the column, one line a periphery net (its slot)
    * - Metal3
-     - WWL and RWL across each cell, the periphery's PRE, WEN, SAE, VREF and supply rails
+     - WWL and RWL across each cell, the periphery's PRE, WEN, WB, SAE, VREF and supply rails, Q's jogs
    * - Metal4
      - VDD along the array, a VSS spine through the periphery
    * - Metal5
@@ -45,11 +45,11 @@ Floorplan
    * - TopMetal1
      - MIM top plates, the storage nodes' straps and the VREF strap
 
-The column is 5.00 um wide and 120.26 um tall: the periphery takes the lowest 67.78 um and row k of
-the array is placed at 67.78 + 3.28 k um, with row 0 nearest the periphery. Every shape lies
+The column is 5.00 um wide and 125.82 um tall: the periphery takes the lowest 73.34 um and row k of
+the array is placed at 73.34 + 3.28 k um, with row 0 nearest the periphery. Every shape lies
 inside the 5.00 um pitch except the VREF MIM's bottom plate and the substrate ties' pSD, which
 overhang each edge and merge with the next column's, so sixteen columns abut side by side into the
-16 by 16 array. The array takes 16.4 um2 a bit, and the whole column 37.6 um2 a bit (the first,
+16 by 16 array. The array takes 16.4 um2 a bit, and the whole column 39.3 um2 a bit (the first,
 47.7 um wide periphery gave 251 um2).
 
 Periphery
@@ -67,13 +67,17 @@ gates, so that a source or drain strip can pass under the gate's contact pad of 
 Every periphery net has a Metal2 slot, a fixed x position that it keeps over its whole y range, and
 nets that never overlap in y share a slot. A gate is contacted on its net's slot beside the finger,
 and source and drain strips run along the row on Metal1 to their nets' slots. RBL and WBL run
-straight down from the array on their own slots, and RBL is the input pair's gate line. PRE, WEN
-and SAE are Metal3 rails across the pitch at the rows of the devices they drive. D and Q leave at
-the bottom edge on Metal2.
+straight down from the array on their own slots, and RBL is the input pair's gate line. PRE, WEN,
+WB and SAE are Metal3 rails across the pitch at the rows of the devices they drive. D and Q leave
+at the bottom edge on Metal2.
 
 The latch lines are placed drain_p, out_p, out_n, drain_n, with Q and ZERO outside the two drain
 lines and sae_b beyond ZERO, so that both halves of the latch see the same coupling to their
-neighbours (see the note on latch nodes pulled by neighbouring lines).
+neighbours (see the note on latch nodes pulled by neighbouring lines). Q also feeds the write
+driver's data gate at the top of the periphery. Above the NOR latch it leaves its slot for SAE's,
+which is free under the VREF strip, and above the input pair it rises on drain_n's slot, with
+Metal3 jogs between the slots. Q then couples 6.8 fF into drain_p against ZERO's 4.9 fF into
+drain_n; a single riser beside drain_p had given 8.8 fF.
 
 The VREF MIM (4.4 by 28.4 um) lies above the upper bands, 0.6 um from the neighbouring column's
 MIM (MIM.b). Its Metal5 plate overhangs each column edge by 0.3 um to give the 0.6 um enclosure
@@ -211,14 +215,14 @@ From ``signoff run signoff/gc_column.toml`` (capacitance-only extraction):
    * - LVS
      - match on gc_column and gc_cell
    * - Extraction
-     - 182.8 fF of wiring in gc_column (RBL 14.1 fF, latch nodes 15.6 and 15.8 fF, of which 6.7 fF
-       between them), 4.5 fF in gc_cell
+     - 201.1 fF of wiring in gc_column (RBL 15.6 fF, latch nodes 15.6 and 15.8 fF, of which 6.7 fF
+       between them, Q 24.0 fF), 4.5 fF in gc_cell
    * - Own check (LU.b, wide-line spacing)
      - pass on gc_column, gc_cell and two abutted columns
    * - Planted fault (tie implant removed)
      - caught by the own check
    * - Read access at slow, extracted column and extracted row cells
-     - 5.34 ns (at most 8 ns), against 4.64 ns on the schematic
+     - 5.35 ns (at most 8 ns)
    * - Verdict
      - SIGNOFF PASS
 

@@ -248,7 +248,12 @@ ns after the tick and 1.1 us before the count changes. ``started`` is steady fro
 cycle until after DONE has fallen. The flow treats DONE as a clock for ``q`` and ``finished`` and
 the three clocks as asynchronous groups. The clock of ``q`` is DONE gated by ``rd_access`` and NOT
 ``wr_access``, which change only while DONE is low, so a refresh never clocks it. DC carries
-``write_data`` only in a host write and follows QC at every other time.
+``write_data`` only in a host write (WR high, RD low) and is low at every other time. WB, the
+columns' write-back select, comes from ``write_back``, a register that is loaded low at the start
+of a host access, high at the start of an awake refresh, and high again with ``rd_access`` and
+``wr_access`` at the first rise after the cycle. It is ORed with the REFCLK domain's
+``refresh_active``, so every refresh writes back the columns' own latches, and WB and DC stay still
+while the macro sleeps.
 
 Logic bench
 -----------
@@ -260,8 +265,10 @@ Q at the next rise with READY high against a model of the memory. A monitor fail
 that breaks the host rules above, and every stop of the bench is checked by it.
 
 The stand-in core flags GO rising inside a cycle, a row select that is not one-hot at GO or not
-zero or one-hot at any time, a change of ROW, RD or WR between the rise of GO and the fall of DONE,
-and a refresh that does not take the next row in order. It holds the refresh gap of each row to 16
+zero or one-hot at any time, a change of ROW, RD, WR or WB between the rise of GO and the fall of
+DONE, a refresh with WB low or DC not 0, a host access with WB high, and a refresh that does not
+take the next row in order. It writes DC, or its own latched data where WB is high, as the columns
+do. It holds the refresh gap of each row to 16
 REFCLK periods plus 150 ns and prints the worst. The bench also fails READY high when SLEEP was high
 two rises earlier, both domains holding the core at once, a wake that takes longer than 7.7 us,
 READY low at six rises in a row while awake, and a count of cycles or refreshes that differs from
@@ -309,7 +316,7 @@ counts the rows whose tick was lost (at most two, checked) and excuses their nex
    * - logic.failures
      - 0
    * - logic.checks
-     - 947211
+     - 986084
    * - logic.unknown_outputs
      - 0
    * - worst refresh gap (limit 40161.2 ns)

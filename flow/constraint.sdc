@@ -39,7 +39,7 @@ set_input_delay -clock done -max [expr {$clk_period - 1.0}] [get_ports {qc[*]}]
 set_input_delay -clock done -min 1.0 [get_ports {qc[*]}]
 
 # outputs to the core and the host
-set core_outputs [get_ports {row[*] go rd wr dc[*]}]
+set core_outputs [get_ports {row[*] go rd wr wb dc[*]}]
 set_output_delay -clock clk -max [expr {0.3 * $clk_period}] [get_ports ready]
 set_output_delay -clock clk -min 0.0 [get_ports ready]
 set_output_delay -clock clk -max [expr {0.3 * $clk_period}] $core_outputs

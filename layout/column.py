@@ -330,19 +330,19 @@ def draw_array(canvas, x0, y0, cell, rows, rename):
 # periphery, pitch-matched: one finger a row, gates across the column, one metal2 slot a net
 
 PITCH = 5.0
-SHARED = ('PRE', 'SAE', 'WEN', 'VREF', 'VDD', 'VSS')
+SHARED = ('PRE', 'SAE', 'WEN', 'WB', 'VREF', 'VDD', 'VSS')
 
 # metal2 slot of every periphery net; nets that share a slot never overlap in y. Each latch node has its
 # own leg's drain line on one side and the other latch node on the other, so that the coupling between
 # neighbouring lines is the same for both halves, and sae_b is kept away from both drain lines.
 SLOT = {
-    'PRE': 0.39, 'VREF': 0.39, 'SAE': 0.39,
+    'PRE': 0.39, 'VREF': 0.39, 'SAE': 0.39, 'XWD.back': 0.39, 'Q:middle': 0.39,
     'RBL': 0.80, 'Q': 0.80,
     'XWD.stack': 1.21, 'XSA.drain_p': 1.21,
     'WEN': 1.62, 'XSA.source_p': 1.62, 'XSA.out_p': 1.62,
-    'XSA.source_n': 2.03, 'XSA.out_n': 2.03,
-    'XSA.drain_n': 2.44,
-    'ZERO': 2.85,
+    'XSA.source_n': 2.03, 'XSA.out_n': 2.03, 'WB': 2.03,
+    'XSA.drain_n': 2.44, 'Q:riser': 2.44, 'Q:upper': 0.80,
+    'ZERO': 2.85, 'XWD.pull_up': 2.85,
     'WBL': 3.01,
     'XSA.sae_b': 3.26,
     'XWD.data_n': 3.67, 'XSA.q_stack': 3.67, 'XSA.qb_stack': 3.67,
@@ -350,10 +350,16 @@ SLOT = {
     'D': 4.49,
 }
 
+# Q leaves the latch beside drain_p, as ZERO does beside drain_n, and rises to the write driver's data
+# gate on drain_n's slot above the input pair. Between the two it keeps to SAE's slot under the vref
+# strip, because a longer run beside drain_p unbalanced the latch.
+RISER = {'Q': ('XGPB', 'XGNB')}
+
 # bands from the array down; each entry is a device or a matched pair, with the left edge of its activ
 FLOORPLAN = [
-    ('n', [('XMPRE', 0.61), ('XGN2', 1.84), ('XGN1', 3.77), ('XON', 2.45)]),
-    ('p', [('XOP', 1.45), ('XGP1', 3.77), ('XGP2', 1.84), (('XIP', 'XIN'), 1.02), (('XSP', 'XSN'), 0.61),
+    ('n', [('XMPRE', 0.61), ('XGN2', 1.84), ('XGNW', 2.25), ('XGNB', 2.66), ('XGN1', 3.77), ('XON', 2.45)]),
+    ('p', [('XOP', 1.45), ('XGP2', 1.84), ('XGPW', 2.25), ('XGPB', 2.66), ('XGP1', 3.77), (('XIP', 'XIN'), 1.02),
+           (('XSP', 'XSN'), 0.61),
            (('XLPP', 'XLPN'), 2.25), ('XBP', 0.61), ('XQP1', 1.84), ('XQP2', 1.02), ('XQBP1', 2.25),
            ('XQBP2', 1.63)]),
     ('n', [(('XLNP', 'XLNN'), 2.25), ('XRP', 2.74), ('XRN', 2.74), ('XQN1', 1.84), ('XQBN1', 2.25),
@@ -361,7 +367,7 @@ FLOORPLAN = [
 ]
 
 # metal3 rails of the control nets, each at the gate row named
-RAILS = {'PRE': 'XMPRE', 'WEN': 'XGN2', 'SAE': 'XBP'}
+RAILS = {'PRE': 'XMPRE', 'WEN': 'XGN2', 'WB': 'XGNW', 'SAE': 'XBP'}
 
 ROW_PITCH = 1.39
 TAP = 0.30
@@ -448,8 +454,11 @@ def draw_finger(canvas, finger, x0, ya, rename):
     xa = x0 + finger['x']
     tag = f'{finger["name"]}@{xa:.3f},{ya:.3f}'
     canvas.box('Activ', xa, ya, xa + w, ya + height, tag)
+    def track(net):
+        return f'{net}:riser' if finger['name'] in RISER.get(net, ()) else net
+
     gate = rename(finger['g'])
-    xg = x0 + SLOT[finger['g']]
+    xg = x0 + SLOT[track(finger['g'])]
     gate0 = ya + 0.23 + gap
     mid = gate0 + l / 2
     if xa - 0.22 + 1e-9 >= xg:
@@ -462,13 +471,13 @@ def draw_finger(canvas, finger, x0, ya, rename):
     canvas.cut('Cont', xg, mid, gate)
     canvas.box('Metal1', xg - 0.155, mid - 0.155, xg + 0.155, mid + 0.155, gate)
     canvas.cut('Via1', xg, mid, gate)
-    points = [(finger['g'], mid)]
+    points = [(track(finger['g']), mid)]
     count = int((w - 0.14 + 0.18) / 0.34 + 1e-9)
     span = count * 0.34 - 0.18
     start = round((xa + (w - span) / 2) * 200) / 200
     for terminal, yc in (('s', ya + 0.15), ('d', ya + height - 0.15)):
         net = rename(finger[terminal])
-        xt = x0 + SLOT[finger[terminal]]
+        xt = x0 + SLOT[track(finger[terminal])]
         for i in range(count):
             canvas.cut('Cont', start + i * 0.34 + 0.08, yc, net)
         left, right = min(start - 0.05, xt - 0.15), max(start + span + 0.05, xt + 0.15)
@@ -476,7 +485,7 @@ def draw_finger(canvas, finger, x0, ya, rename):
             right = left + 0.45
         canvas.box('Metal1', left, yc - 0.105, right, yc + 0.105, net)
         canvas.cut('Via1', xt, yc, net)
-        points.append((finger[terminal], yc))
+        points.append((track(finger[terminal]), yc))
     return height, points
 
 
@@ -540,9 +549,10 @@ def draw_periphery(canvas, subckts, rules, x0, rename):
     check_matching(placed, rules)
 
     for net, device in RAILS.items():
-        canvas.box('Metal3', x0, gate_y[device] - 0.1, x0 + PITCH, gate_y[device] + 0.1, net)
-        canvas.cut('Via2', x0 + SLOT[net], gate_y[device], net)
+        canvas.box('Metal3', x0, gate_y[device] - 0.1, x0 + PITCH, gate_y[device] + 0.1, rename(net))
+        canvas.cut('Via2', x0 + SLOT[net], gate_y[device], rename(net))
         points.append((net, gate_y[device]))
+
     for net in ('VDD', 'VSS'):
         points.extend((net, y) for y in rails[net])
     return {'top': top, 'points': points, 'rails': rails, 'gate_y': gate_y}
@@ -605,14 +615,27 @@ def draw_decap(canvas, cap, x0, y_array):
 
 
 def draw_column(canvas, subckts, rules, cell, rows, x0=0.0, suffix=''):
-    rename = (lambda net: net) if not suffix else \
-        (lambda net: net if net in SHARED else f'{net}{suffix}')
+    def rename(net):
+        net = net.split(':')[0]
+        return net if not suffix or net in SHARED else f'{net}{suffix}'
+
     periphery = draw_periphery(canvas, subckts, rules, x0, rename)
     y_array = math.ceil((periphery['top'] + 1.0) * 100 - 1e-6) / 100
     draw_array(canvas, x0, y_array, cell, rows, rename)
     points = periphery['points'] + [('RBL', y_array - 0.1), ('WBL', y_array - 0.1), ('D', 0.145), ('Q', 0.145)]
     decap = next(i for i in subckts['gc_column']['instances'] if i['model'] == 'cap_cmim')
-    points.append(('VREF', draw_decap(canvas, decap, x0, y_array)))
+    vref_strip = draw_decap(canvas, decap, x0, y_array)
+    points.append(('VREF', vref_strip))
+    gate_y = periphery['gate_y']
+    jogs = ((('Q', 'Q:middle'), gate_y['XBP'] + 0.63), (('Q:middle', 'Q:upper'), vref_strip - 0.5),
+            (('Q:upper', 'Q:riser'), (gate_y['XSN'] + gate_y['XIP']) / 2))
+    for keys, jog in jogs:
+        low, high = sorted(SLOT[key] for key in keys)
+        end = max(0.145, (0.72 - high + low) / 2)
+        canvas.box('Metal3', x0 + low - end, jog - 0.1, x0 + high + end, jog + 0.1, rename('Q'))
+        for key in keys:
+            canvas.cut('Via2', x0 + SLOT[key], jog, rename('Q'))
+            points.append((key, jog))
     draw_tracks(canvas, x0, points, rename)
 
     # vdd spine of the array onto the upper well tie's rail, vss spine from the lowest tie up to the plate
@@ -628,9 +651,9 @@ def draw_column(canvas, subckts, rules, cell, rows, x0=0.0, suffix=''):
     canvas.cut('Via4', vss_x, max(vss), 'VSS')
 
     if not suffix:
-        for net in ('PRE', 'WEN', 'SAE'):
+        for net in ('PRE', 'WEN', 'WB', 'SAE'):
             canvas.label('Metal3', x0 + 0.15, periphery['gate_y'][RAILS[net]], net)
-        canvas.label('Metal3', x0 + 0.15, points[-1][1], 'VREF')
+        canvas.label('Metal3', x0 + 0.15, vref_strip, 'VREF')
         canvas.label('Metal3', x0 + 0.15, max(periphery['rails']['VDD']), 'VDD')
         canvas.label('Metal3', x0 + 0.15, max(vss), 'VSS')
         canvas.label('Metal2', x0 + SLOT['D'], 0.145, 'D')

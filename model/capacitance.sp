@@ -5,8 +5,9 @@ vdd vdd 0 {vdd}
 vlow low 0 0
 vpre pre 0 {vdd}
 vref vref 0 0.3
-* word lines, sense enable, write enable and data low, predischarge on: the hold between refreshes
-xcol low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low pre low low low q vref vdd 0 gc_column
+* word lines, sense enable, write enable and data low, predischarge and write-back select on: the
+* hold between refreshes
+xcol low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low pre low low vdd low q vref vdd 0 gc_column
 vsn xcol.xc1_sn 0 0 ac 1
 * the other storage nodes held at VSS, which their own 13 fF nearly are for a small signal
 vsn0 xcol.xc0_sn 0 0

@@ -17,6 +17,7 @@ module hilgem_ctrl (
     output logic        go,
     output logic        rd,
     output logic        wr,
+    output logic        wb,
     output logic [15:0] dc
 );
 
@@ -49,6 +50,7 @@ module hilgem_ctrl (
     logic        go_access;
     logic        rd_access;
     logic        wr_access;
+    logic        write_back;
     logic [15:0] write_data;
     logic        read_clock;
 
@@ -159,14 +161,17 @@ module hilgem_ctrl (
             access_row <= 16'd0;
             rd_access  <= 1'b0;
             wr_access  <= 1'b0;
+            write_back <= 1'b1;
         end else if (start) begin
             access_row <= next_row;
             rd_access  <= start_refresh || !we;
             wr_access  <= start_refresh || we;
+            write_back <= start_refresh;
         end else if (!busy) begin
             access_row <= 16'd0;
             rd_access  <= 1'b0;
             wr_access  <= 1'b0;
+            write_back <= 1'b1;
         end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -188,9 +193,11 @@ module hilgem_ctrl (
     assign rd  = rd_access | refresh_active;
     assign wr  = wr_access | refresh_active;
 
-    // a refresh writes back the latched data. outside host writes dc follows the column latches,
-    // so in a sleep refresh only the bits whose data differs from the last row's move, once.
-    assign dc = (wr && !rd) ? write_data : qc;
+    // each column writes back its own latch while wb is high, which is at every time but a host
+    // access, so a sleep refresh moves neither wb nor dc. refresh_active keeps wb high in a sleep
+    // refresh even if clk stopped before the access registers cleared.
+    assign wb = write_back | refresh_active;
+    assign dc = (wr && !rd) ? write_data : 16'd0;
 
     // read data, clocked by done in reads only, so a refresh leaves the 16 flops still. rd_access
     // and wr_access change only while done is low, so the gated clock cannot glitch.

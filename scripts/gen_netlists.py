@@ -14,7 +14,7 @@ def bus(name, indices):
 
 
 def column(name="gc_column", wires=False):
-    lines = [HEAD, f".subckt {name} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN D Q VREF VDD VSS", "", "* cells"]
+    lines = [HEAD, f".subckt {name} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN WB D Q VREF VDD VSS", "", "* cells"]
     lines += [f"XC{row} WWL{row} WBL RWL{row} RBL VDD VSS gc_cell" for row in ROWS]
     if wires:
         lines += ["", "* bitline wires, 16 cells at 4 um pitch",
@@ -22,9 +22,9 @@ def column(name="gc_column", wires=False):
                   "XWWBL WBL VSS cparasitic c=10f"]
     lines += ["", "* predischarge, 30 fF from 0.7 V in under 1 ns",
               "XMPRE RBL PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1",
-              "", "* sense amplifier output q is a stored 0, qb the stored bit",
+              "", "* sense amplifier output q is a stored 0, qb the stored bit, which a refresh writes back",
               "XSA RBL VREF SAE ZERO Q VDD VSS sense_amp",
-              "XWD D WEN WBL VDD VSS write_driver",
+              "XWD D Q WB WEN WBL VDD VSS write_driver",
               "", "* 1/16 of the 3 pF vref decoupling, narrow to fit the column pitch",
               "XCREF VREF VSS cap_cmim w=4.4u l=28.4u",
               f".ends {name}"]
@@ -40,33 +40,33 @@ def core_body():
     for row in ROWS:
         lines += [f"XWW{row} WWL{row} VSS cparasitic c=8f", f"XWR{row} RWL{row} VSS cparasitic c=8f"]
     lines += ["", "* control wires across 16 columns"]
-    lines += [f"XW{net} {net} VSS cparasitic c=12f" for net in ("PRE", "SAE", "WEN", "WWL_EN", "RWL_EN")]
+    lines += [f"XW{net} {net} VSS cparasitic c=12f" for net in ("PRE", "SAE", "WEN", "WB", "WWL_EN", "RWL_EN")]
     lines += ["", "* column 0 is the drawn one, the others schematic with estimated bitline wires"]
     for index in COLUMNS:
         cell = "gc_column" if index == 0 else "gc_column_est"
-        lines.append(f"XCOL{index} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN DC{index} QC{index} VREF VDD VSS {cell}")
+        lines.append(f"XCOL{index} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN WB DC{index} QC{index} VREF VDD VSS {cell}")
     return lines
 
 
 def core():
-    ports = f"{bus('ROW', ROWS)} GO RD WR {bus('DC', COLUMNS)} {bus('QC', COLUMNS)} DONE VREF VDD VWW VSS"
+    ports = f"{bus('ROW', ROWS)} GO RD WR WB {bus('DC', COLUMNS)} {bus('QC', COLUMNS)} DONE VREF VDD VWW VSS"
     return [HEAD, f".subckt hilgem_core {ports}", ""] + core_body() + [".ends hilgem_core"]
 
 
 def top_body(core_lines, inputs=None):
-    logic = f"{bus('LROW', ROWS)} LGO LRD LWR {bus('LDC', COLUMNS)}"
+    logic = f"{bus('LROW', ROWS)} LGO LRD LWR LWB {bus('LDC', COLUMNS)}"
     lines = ["* control logic, the synthesised netlist of rtl/hilgem_ctrl.sv",
              f"XCTRL CLK RST_N CE WE {inputs or bus('A', range(4)) + ' ' + bus('D', COLUMNS)} REFCLK SLEEP {bus('QC', COLUMNS)} DONE READY "
              f"{bus('Q', COLUMNS)} {logic} VDD VSS hilgem_ctrl", "", "* drivers into the core"]
     lines += [f"XBROW{row} ROW{row} LROW{row} VDD VSS sg13g2_buf_2" for row in ROWS]
-    lines += [f"XB{net} {net} L{net} VDD VSS sg13g2_buf_2" for net in ("GO", "RD", "WR")]
+    lines += [f"XB{net} {net} L{net} VDD VSS sg13g2_buf_2" for net in ("GO", "RD", "WR", "WB")]
     lines += [f"XBDC{index} DC{index} LDC{index} VDD VSS sg13g2_buf_1" for index in COLUMNS]
     return lines + [""] + core_lines
 
 
 def top():
     pins = f"CLK RST_N CE WE {bus('A', range(4))} {bus('D', COLUMNS)} REFCLK SLEEP {bus('Q', COLUMNS)} READY VREF VDD VWW VSS"
-    core_call = f"XCORE {bus('ROW', ROWS)} GO RD WR {bus('DC', COLUMNS)} {bus('QC', COLUMNS)} DONE VREF VDD VWW VSS hilgem_core"
+    core_call = f"XCORE {bus('ROW', ROWS)} GO RD WR WB {bus('DC', COLUMNS)} {bus('QC', COLUMNS)} DONE VREF VDD VWW VSS hilgem_core"
     return [HEAD, f".subckt hilgem {pins}", ""] + top_body([core_call]) + [".ends hilgem"]
 
 

@@ -7,6 +7,7 @@ module logic_only_core #(
     input  logic        go,
     input  logic        rd,
     input  logic        wr,
+    input  logic        wb,
     input  logic [15:0] dc,
     output logic [15:0] qc,
     output logic        done
@@ -139,6 +140,14 @@ module logic_only_core #(
         if (!cycle_rd && !cycle_wr)
             fail("cycle neither reads nor writes");
 
+        // a refresh writes back each column's own latch, with nothing on dc; a host access
+        // takes dc
+        checks++;
+        if (cycle_rd && cycle_wr && (wb !== 1'b1 || dc !== 16'd0))
+            fail($sformatf("refresh with wb %b and dc %h", wb, dc));
+        if (cycle_rd != cycle_wr && wb !== 1'b0)
+            fail($sformatf("host access with wb %b", wb));
+
         // sense
         #(0.4 * done_delay - 0.001);
         if (cycle_rd && index >= 0)
@@ -147,7 +156,7 @@ module logic_only_core #(
         // write or write back
         #(0.3 * done_delay);
         if (cycle_wr && index >= 0) begin
-            cells[index]        = dc;
+            cells[index]        = dc | (qc & {16{wb}});
             last_restore[index] = $realtime;
         end
 
@@ -196,9 +205,9 @@ module logic_only_core #(
     endtask
 
     // row, rd and wr hold from the rise of go to the fall of done
-    always @(row or rd or wr)
+    always @(row or rd or wr or wb)
         if (busy && $realtime > cycle_start)
-            fail($sformatf("row, rd or wr changed inside a cycle (row %h, rd %b, wr %b)", row, rd, wr));
+            fail($sformatf("row, rd, wr or wb changed inside a cycle (row %h, rd %b, wr %b, wb %b)", row, rd, wr, wb));
 
     // the row select is zero or one-hot once each time step has settled
     always @(row) begin

@@ -25,6 +25,7 @@ module logic_only_tb;
     logic        go;
     logic        rd;
     logic        wr;
+    logic        wb;
     logic [15:0] dc;
 
     hilgem_ctrl dut (.*);
@@ -34,6 +35,7 @@ module logic_only_tb;
         .go   (go),
         .rd   (rd),
         .wr   (wr),
+        .wb   (wb),
         .dc   (dc),
         .qc   (qc),
         .done (done)
@@ -279,8 +281,8 @@ module logic_only_tb;
         if (rst_n === 1'b1 && !(rd && !wr))
             fail("q changed outside a read cycle");
 
-    always @(clk or go or ready or row or rd or wr or dc or q)
-        if (check_unknown && ^{ready, q, row, go, rd, wr, dc} === 1'bx)
+    always @(clk or go or ready or row or rd or wr or wb or dc or q)
+        if (check_unknown && ^{ready, q, row, go, rd, wr, wb, dc} === 1'bx)
             unknown_outputs++;
 
     // SLEEP rise to CLK stop and SLEEP fall to READY, as the host rule allows

@@ -24,7 +24,7 @@ and no added capacitor, in four ways:
    | control logic (rtl/, SystemVerilog)      |--------+
    | access, refresh sequencer, row decoder   |
    +--+-----------+-------------+-------------+
-      | GO RD WR  | ROW[15:0]   | DC[15:0]      QC[15:0], DONE
+      | GO RD WR  | ROW[15:0]   | DC[15:0] WB   QC[15:0], DONE
    +--v-------+ +-v-----------+ |    +----------------------+
    | timing   | | 16 WWL and  | +--> | 16 columns (gc_column)|
    | gen.     | | 16 RWL      +----> | 16 cells, RBL, WBL,   |
@@ -43,7 +43,9 @@ stored bit. The predischarge and the read word line are held for three delay cel
 of SAE, so that no latch is pulled while it resolves a small input. For a write or a refresh the
 write drivers then drive the write bitlines (WBL), the word line pulses, and WEN is held until a
 replica word line (a quarter of a row behind a driver scaled with it, spice/wwl_replica.spice) has
-fallen below the write device's threshold. DONE clears GO. A refresh writes back the sensed data.
+fallen below the write device's threshold. DONE clears GO. In a host write each write driver takes
+its bit of DC. At every other time the write-back select WB is high, so a refresh writes back the bit
+that the column's own latch has sensed, and WB and DC stay still while the macro sleeps.
 
 The control logic (rtl/) registers each access, serialises accesses and refreshes so that only one
 of them holds the core, and hands the core between the CLK and REFCLK domains through a SLEEP

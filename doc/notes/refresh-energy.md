@@ -2,7 +2,8 @@
 
 A sleep refresh took 10.9 pJ a row at tt and retention power came to 4.49 uW against 4 uW, after
 the cuts in the word-line driver and the quarter-row replica (note on the refresh energy of the
-cascoded word-line driver). It now takes 9.58 pJ and 3.98 uW.
+cascoded word-line driver). The cuts below brought it to 9.58 pJ and 3.98 uW in the first refresh after
+power-up.
 
 ## Cause
 
@@ -75,9 +76,8 @@ fast.
 
 ## Open
 
-The row is met by 0.02 uW. The DC lines' share now depends on the data. Only the bits whose
-sensed value differs from that of the row refreshed before move, so a sleep refresh of random data
-moves half of them once. In the power bench the latches hold their power-up state before the one
-refresh. The next cuts in size are the replica word line at an eighth of a row (about 0.2 pJ), the
-columns' sense-amplifier enable buffers (1.86 pJ for the columns in all) and the delay cells of the
-timing generator.
+With DC following the latches, a refresh moved every DC line whose bit differed from the row
+refreshed before, and a checkerboard row after its neighbour's took 9.82 pJ and 4.07 uW. The
+column's own write-back replaced that path (note on refresh data through the control logic). The
+next cuts in size are the replica word line at an eighth of a row (about 0.2 pJ), the columns'
+sense-amplifier enable buffers and the delay cells of the timing generator.
