@@ -1,9 +1,11 @@
 * a transient of the column benches to tran_stop with steps of at most tran_step, included inside
 * a .control block; leaves its plot current. A run that stops short with 'timestep too small' is run
 * again with a quarter of the step, and the rerun is counted in reruns; a second stop ends the
-* bench, since a hold or read that stopped short would give its figure at the wrong time. Through a
-* read's edges a 0.5 ns limit let one step run into the replica's switching, where ngspice found no
-* solution at any step (doc/notes on the column benches' step control).
+* bench, since a hold or read that stopped short would give its figure at the wrong time. The
+* sign-off takes no figure from a run whose log holds such a stop, so the rerun only lets the deck
+* end. Through a read's edges a 0.5 ns limit, and once 0.2 ns, let one step run into the replica's
+* switching, where ngspice found no solution at any step (doc/notes on the column benches' step
+* control).
 tran 10p $&tran_stop 0 $&tran_step
 set checked_plot = $curplot
 set tran_reached = 0

@@ -40,7 +40,7 @@ let slot = 20n
 let go_delay = 1n
 let go_width = 16n
 let read_span = 10.5n
-let active_step = 0.2n
+let active_step = 0.1n
 let nominal = 0.3
 let limit = 80m
 let first_age = 10.24m

@@ -41,7 +41,7 @@ xrig go rd wr d sel0 sel1 q done vref vdd vww 0 column_rig
 .control
 let go_width = 16n
 let read_span = 10.5n
-let active_step = 0.2n
+let active_step = 0.1n
 let resolution = 20m
 let nominal = 0.3
 let most = 10

@@ -326,6 +326,6 @@ Layout
 
 .. figure:: layout_column.png
 
-   The drawn column, 5.00 by 120.26 um: sixteen cells, the predischarge, the sense amplifier with
+   The drawn column, 5.00 by 125.82 um: sixteen cells, the predischarge, the sense amplifier with
    its matched input pair and latch, the write driver and the column's share of the VREF
    decoupling (``make layout``, layout/column.py).

@@ -60,7 +60,7 @@ output stage whose pull-down gate swings only to VDD, so no thick-oxide device h
 across its gate in idle, and long pmos devices gated by VDD hold every word line low while VDD is
 off. The one exception is the write device's gate during a write of 0 (doc/stress.rst).
 
-The drawn column (layout/column.py) is 5.00 um wide and 120.26 um tall, so sixteen columns abut into
+The drawn column (layout/column.py) is 5.00 um wide and 125.82 um tall, so sixteen columns abut into
 the array. The cell pitch is 5.00 by 3.28 um, 16.4 um2 a bit, set by the MIM and its TopMetal1
 strap (doc/layout.rst).
 

@@ -75,3 +75,14 @@ with 0.2 ns and with 0.3 ns steps. The column benches now hold their writes and 
 and a write or read transient that still stops short is run again once with a quarter of the step
 (benches/checked_tran.ctl). Each deck prints the count as transient_reruns. With a 0.5 ns limit
 that sample's read was rerun this way and finished.
+
+## Aborts with a 0.2 ns step
+
+In the clean-clone run of b581f24, retention sample 12 at fast aborted 2.25 ns into a read, naming
+the GO buffer's inner node. Its last steps were 0.14 and 0.2 ns long while the replica bitline rose
+0.3 V a step, and the step that reached the replica's inverter found no solution. The quarter-step
+rerun finished, but the sign-off takes no figure from a run whose log holds the stop, so the row
+had no value. The same run in plain ngspice finished without a stop with 0.15 ns and with 0.1 ns
+steps, and with reltol 1e-3. The margin, sense-window and retention decks now hold their writes and
+reads to 0.1 ns. At fast, four margin samples gave the same margins within 0.3 mV and took 5 %
+more CPU time (346 against 328 s, `signoff sim`).
