@@ -209,9 +209,9 @@ signoff/pending.
        match (wwl_replica). That refresh took 10.9 pJ (run p1). The gate_up leg of both drivers is
        now narrowed as well (XGC 8 um, XGF and XGN 3 um), the read-data flops see DONE only in a
        read, one inverter serves all falling-edge REFCLK flops, and each column writes back its
-       own latch (P1). A sleep refresh of a checkerboard row after its neighbour's takes 9.56 pJ
+       own latch (P1). A sleep refresh of a checkerboard row after its neighbour's takes 9.57 pJ
        (logic 0.78, buffers 0.15, timing generator 3.32, word-line drivers 2.82, read word-line
-       drivers 0.56, columns 1.93) and 3.97 uW at tt (run w3, schematic with extracted column 0).
+       drivers 0.56, columns 1.94) and 3.97 uW at tt (run w4, schematic with extracted column 0).
        The schematic columns carry no periphery wire estimates, which stands in signoff/pending
        (notes on the refresh energy of a sleep refresh and on refresh data through the control
        logic).
@@ -305,7 +305,7 @@ write. Two faults were found.
      - The energy figures came from sixteen schematic columns, without an all-0 row after an
        all-1 row and without a wire estimate for Q's run up to the write driver.
      - low, but the row is binding
-     - Measured on the sign-off configuration with the drawn column extracted (run w3) and with
+     - Measured on the sign-off configuration with the drawn column extracted (run w4) and with
        five data patterns (note on refresh data through the control logic). The schematic columns
        carry no estimate of any periphery line, Q's included, which stands in signoff/pending.
      - power bench at tt

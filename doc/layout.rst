@@ -74,10 +74,13 @@ at the bottom edge on Metal2.
 The latch lines are placed drain_p, out_p, out_n, drain_n, with Q and ZERO outside the two drain
 lines and sae_b beyond ZERO, so that both halves of the latch see the same coupling to their
 neighbours (see the note on latch nodes pulled by neighbouring lines). Q also feeds the write
-driver's data gate at the top of the periphery. Above the NOR latch it leaves its slot for SAE's,
-which is free under the VREF strip, and above the input pair it rises on drain_n's slot, with
-Metal3 jogs between the slots. Q then couples 6.8 fF into drain_p against ZERO's 4.9 fF into
-drain_n; a single riser beside drain_p had given 8.8 fF.
+driver's data gate at the top of the periphery. Above the NOR latch it moves to the slot of the
+latch stacks, away from both drain lines, and above the input pair it rises on drain_n's slot, with
+Metal3 jogs between the slots. ZERO's line runs on past its last contact until it lies beside
+drain_n as far as Q lies beside drain_p, and the script computes that length. Q then couples
+5.06 fF into drain_p and ZERO 5.02 fF into drain_n. The latch is sensitive to this balance: each fF
+by which Q's coupling exceeded ZERO's cost a stored 1 about 50 mV of its nominal margin at tt,
+because a latch that holds a 0 loads drain_p alone through Q.
 
 The VREF MIM (4.4 by 28.4 um) lies above the upper bands, 0.6 um from the neighbouring column's
 MIM (MIM.b). Its Metal5 plate overhangs each column edge by 0.3 um to give the 0.6 um enclosure
@@ -215,14 +218,14 @@ From ``signoff run signoff/gc_column.toml`` (capacitance-only extraction):
    * - LVS
      - match on gc_column and gc_cell
    * - Extraction
-     - 201.1 fF of wiring in gc_column (RBL 15.6 fF, latch nodes 15.6 and 15.8 fF, of which 6.7 fF
-       between them, Q 24.0 fF), 4.5 fF in gc_cell
+     - 205.7 fF of wiring in gc_column (RBL 15.6 fF, latch nodes 15.6 and 15.8 fF, of which 6.7 fF
+       between them, Q 29.0 fF), 4.5 fF in gc_cell
    * - Own check (LU.b, wide-line spacing)
      - pass on gc_column, gc_cell and two abutted columns
    * - Planted fault (tie implant removed)
      - caught by the own check
    * - Read access at slow, extracted column and extracted row cells
-     - 5.35 ns (at most 8 ns)
+     - 5.40 ns (at most 8 ns)
    * - Verdict
      - SIGNOFF PASS
 

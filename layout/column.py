@@ -336,23 +336,23 @@ SHARED = ('PRE', 'SAE', 'WEN', 'WB', 'VREF', 'VDD', 'VSS')
 # own leg's drain line on one side and the other latch node on the other, so that the coupling between
 # neighbouring lines is the same for both halves, and sae_b is kept away from both drain lines.
 SLOT = {
-    'PRE': 0.39, 'VREF': 0.39, 'SAE': 0.39, 'XWD.back': 0.39, 'Q:middle': 0.39,
+    'PRE': 0.39, 'VREF': 0.39, 'SAE': 0.39, 'XWD.back': 0.39,
     'RBL': 0.80, 'Q': 0.80,
     'XWD.stack': 1.21, 'XSA.drain_p': 1.21,
     'WEN': 1.62, 'XSA.source_p': 1.62, 'XSA.out_p': 1.62,
     'XSA.source_n': 2.03, 'XSA.out_n': 2.03, 'WB': 2.03,
-    'XSA.drain_n': 2.44, 'Q:riser': 2.44, 'Q:upper': 0.80,
+    'XSA.drain_n': 2.44, 'Q:riser': 2.44,
     'ZERO': 2.85, 'XWD.pull_up': 2.85,
     'WBL': 3.01,
     'XSA.sae_b': 3.26,
-    'XWD.data_n': 3.67, 'XSA.q_stack': 3.67, 'XSA.qb_stack': 3.67,
+    'XWD.data_n': 3.67, 'XSA.q_stack': 3.67, 'XSA.qb_stack': 3.67, 'Q:middle': 3.67,
     'VDD': 4.08, 'VSS': 4.08,
     'D': 4.49,
 }
 
 # Q leaves the latch beside drain_p, as ZERO does beside drain_n, and rises to the write driver's data
-# gate on drain_n's slot above the input pair. Between the two it keeps to SAE's slot under the vref
-# strip, because a longer run beside drain_p unbalanced the latch.
+# gate on drain_n's slot above the input pair. Between the two it keeps to the nor latch stacks' slot,
+# away from both drain lines.
 RISER = {'Q': ('XGPB', 'XGNB')}
 
 # bands from the array down; each entry is a device or a matched pair, with the left edge of its activ
@@ -614,6 +614,26 @@ def draw_decap(canvas, cap, x0, y_array):
     return centre
 
 
+def balance_outputs(points):
+    # ZERO's line is drawn on past its last contact until it runs beside drain_n as far as Q runs
+    # beside drain_p. Each fF by which Q's coupling into drain_p exceeds ZERO's into drain_n costs a
+    # stored 1 about 50 mV of margin at tt, because the latch that held a 0 loads only drain_p.
+    spans = {}
+    for net, y in points:
+        low, high = spans.get(net, (y, y))
+        spans[net] = (min(low, y), max(high, y))
+
+    def beside(keys, neighbour):
+        low, high = spans[neighbour]
+        return sum(max(0.0, min(high, spans[key][1]) - max(low, spans[key][0])) for key in keys)
+
+    shortfall = beside(('Q',), 'XSA.drain_p') - beside(('ZERO',), 'XSA.drain_n')
+    top = spans['ZERO'][1] + max(0.0, shortfall)
+    if top > spans['XSA.drain_n'][1]:
+        raise RuleError('ZERO cannot run as far beside drain_n as Q runs beside drain_p')
+    return top
+
+
 def draw_column(canvas, subckts, rules, cell, rows, x0=0.0, suffix=''):
     def rename(net):
         net = net.split(':')[0]
@@ -627,8 +647,8 @@ def draw_column(canvas, subckts, rules, cell, rows, x0=0.0, suffix=''):
     vref_strip = draw_decap(canvas, decap, x0, y_array)
     points.append(('VREF', vref_strip))
     gate_y = periphery['gate_y']
-    jogs = ((('Q', 'Q:middle'), gate_y['XBP'] + 0.63), (('Q:middle', 'Q:upper'), vref_strip - 0.5),
-            (('Q:upper', 'Q:riser'), (gate_y['XSN'] + gate_y['XIP']) / 2))
+    stack_top = max(y for net, y in points if net == 'XSA.q_stack')
+    jogs = ((('Q', 'Q:middle'), stack_top + 0.5), (('Q:middle', 'Q:riser'), (gate_y['XSN'] + gate_y['XIP']) / 2))
     for keys, jog in jogs:
         low, high = sorted(SLOT[key] for key in keys)
         end = max(0.145, (0.72 - high + low) / 2)
@@ -636,6 +656,7 @@ def draw_column(canvas, subckts, rules, cell, rows, x0=0.0, suffix=''):
         for key in keys:
             canvas.cut('Via2', x0 + SLOT[key], jog, rename('Q'))
             points.append((key, jog))
+    points.append(('ZERO', balance_outputs(points)))
     draw_tracks(canvas, x0, points, rename)
 
     # vdd spine of the array onto the upper well tie's rail, vss spine from the lowest tie up to the plate

@@ -2,8 +2,8 @@
 
 A sleep refresh of a checkerboard row that follows the refresh of its neighbour took 9.82 pJ, and
 retention power came to 4.07 uW against 4 uW at tt (power bench, `signoff sim` at tt, schematic with
-extracted column 0, run w2). With the write-back kept inside each column it takes 9.56 pJ and
-3.97 uW (run w3).
+extracted column 0, run w2). With the write-back kept inside each column it takes 9.57 pJ and
+3.97 uW (run w4).
 
 ## Cause
 
@@ -36,28 +36,28 @@ write-back change).
 Refresh energy by block at tt, checkerboard row after its neighbour, schematic with extracted
 column 0 (pJ):
 
-| Block | Run w2, through the logic | Run w3, in the column |
+| Block | Run w2, through the logic | Run w4, in the column |
 |---|---|---|
 | logic | 0.94 | 0.78 |
 | buffers into the core | 0.24 | 0.15 |
 | timing generator with replicas | 3.33 | 3.32 |
 | word-line drivers | 2.82 | 2.82 |
 | read word-line drivers | 0.56 | 0.56 |
-| columns | 1.94 | 1.93 |
-| row refresh | 9.82 | 9.56 |
+| columns | 1.94 | 1.94 |
+| row refresh | 9.82 | 9.57 |
 | idle (uW) | 0.14 | 0.14 |
 | retention power (uW) | 4.07 | 3.97 |
 
-Other stored data, the deck of run w3 run again in plain ngspice with the storage nodes of rows 1
+Other stored data, the deck of run w4 run again in plain ngspice with the storage nodes of rows 1
 and 2 changed (the other rows checkerboard), at the written levels:
 
 | Row 1, then row 2 (refreshed) | Refresh (pJ) | Retention power (uW) |
 |---|---|---|
-| checkerboard (run w3) | 9.56 | 3.97 |
-| all 1, then all 0 | 9.58 | 3.97 |
+| checkerboard (run w4) | 9.57 | 3.97 |
+| all 1, then all 0 | 9.60 | 3.98 |
 | all 0, then all 1 | 9.51 | 3.94 |
 | all 0 (every row) | 9.30 | 3.86 |
-| all 1 (every row) | 9.28 | 3.85 |
+| all 1 (every row) | 9.27 | 3.85 |
 
 A stored 0 costs read current from its read word line, which flows until three delay cells after
 SAE, and a stored 1 costs the write bitline's charge in its write-back, so an all-0 row and an
@@ -70,8 +70,9 @@ within 0.01 pJ in the schematic, so it was not built.
 ## Open
 
 The fifteen schematic columns carry estimated bitline wires but none of the periphery's lines, Q
-among them, which now runs the height of the periphery to the write driver. In run w3's deck with
-column 1 on a supply of its own and given column 0's data, the extracted column 0 drew 61 fC more
-than column 1 in the measured refresh and 110 fC more in the refresh before it, mostly after SAE
-(the latch, Q and the sense amplifier's lines) and at the reset. Fifteen columns as drawn would add
-about 1.1 to 2.0 pJ a row, 0.4 to 0.8 uW. This stands in signoff/pending.
+among them, which now runs the height of the periphery to the write driver (29 fF extracted). In run
+w4's deck with columns 0 and 1 on supplies of their own and column 1 given column 0's data, the
+extracted column 0 drew 69 fC more than column 1 in the measured refresh and 57 fC more in the
+refresh before it, mostly just after SAE (the latch, Q and the sense amplifier's lines) and at the
+reset. Fifteen columns as drawn would add about 1.0 to 1.2 pJ a row, 0.4 to 0.5 uW. This stands in
+signoff/pending.
