@@ -31,14 +31,14 @@ xcore ROW15 ROW14 ROW13 ROW12 ROW11 ROW10 ROW9 ROW8 ROW7 ROW6 ROW5 ROW4 ROW3 ROW
 * xspice devices cut trtol to 1, which triples the time points; 7 is what the column benches use
 set xtrtol=7
 save BITS FINISHED CLK REFCLK GO DONE RD WR ROW0 VREF
-* The step is held to 0.2 ns. After a quiet stretch ngspice otherwise takes one long step into
-* a switching event, and the solution goes to NaN ('timestep too small'); 0.25 ns let the slow
-* corner abort 3 ns into a write with the two-cycle logic.
+* The step is held to 0.1 ns. A longer step can run into a switching event, where the solution
+* goes to NaN ('timestep too small'): 0.25 ns stopped the slow corner 3 ns into a write, and
+* 0.2 ns the fast corner as SAE rose in a read (doc/notes on runs aborted with that message).
 * The run stops on the host's finished, 2.70 us at tt with two-cycle accesses. The stop
 * time covers every access taking three cycles (4.1 us), and a host that never finishes leaves
 * bits_correct unmeasured.
 stop when v(FINISHED) > 0.5
-tran 20p 4.5u 0 0.2n
+tran 20p 4.5u 0 0.1n
 meas tran bits_correct find v(BITS) when v(FINISHED)=0.5 rise=1
 write function.raw
 .endc

@@ -29,7 +29,7 @@ switching event. Every bench now keeps its step short through each active cycle:
 
 | Bench | How |
 |---|---|
-| function | starts at full supply from an operating point with the column latches set (benches/latch_ic_function.spice), maximum step 0.2 ns |
+| function | starts at full supply from an operating point with the column latches set (benches/latch_ic_function.spice), maximum step 0.1 ns |
 | column benches (access, margin, sense window, stress) | start at full supply, breakpoints every 0.2 ns for 8 ns from each go rise and every 0.5 ns after it (benches/slots.ctl) |
 | power | breakpoints through the supply ramp and through the refresh |
 
@@ -47,4 +47,14 @@ With the two-cycle control logic and the quarter-row replica word line, the func
 stopped again with 'timestep too small' at 253.5 ns, 3 ns after the GO rise of a write, with steps
 of 0.1 to 0.2 ns before it (node xcore.xtg.rdgo_n named). A maximum step of 0.2 ns, and
 separately reltol 2e-3 at 0.25 ns, each finished the run with 512 of 512 bits (1295 and 1317
-CPU-s, runs outside CI from the same deck); the bench now uses 0.2 ns.
+CPU-s, runs outside CI from the same deck); the bench then used 0.2 ns.
+
+With the write-back column and the Q line routed above the latch, the sign-off run of bab8f61
+stopped the function bench at fast at 2.4918 us, 1.3 ns after the GO rise of a read, with
+'timestep too small' and no node named. The saved nodes show the replica bitline crossing the
+inverter threshold and SAE rising from 0.64 to 0.96 V in the last step, 0.14 ns long, while
+column 0's latch nodes left 0 V and its RBL was kicked to -79 mV; the next step was cut to 2.5e-22 s
+without converging. The same deck in plain ngspice (outside CI, OpenMP threads, so the times compare
+only with each other) read 512 of 512 bits with a 0.1 ns limit (42 CPU-minutes), with 0.15 ns
+(35) and with reltol 1e-3 at 0.2 ns (43), against 32 CPU-minutes for the run that stopped. The
+bench now holds its step to 0.1 ns, as the column benches do.
