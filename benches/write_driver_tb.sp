@@ -57,7 +57,7 @@ meas tran t_fall_d trig v(d) val=$&half fall=1 targ v(wbl) val=$&wbl_05 fall=1 t
 meas tran t_rise_d trig v(d) val=$&half rise=1 targ v(wbl) val=$&wbl_95 rise=1 td=10n
 meas tran t_fall_wen trig v(wen) val=$&half fall=1 targ v(wbl) val=$&wbl_05 fall=1 td=14n
 meas tran t_rise_back trig v(wen) val=$&half rise=1 td=20n targ v(wbl) val=$&wbl_95 rise=1 td=20n
-meas tran t_fall_bit trig v(bit) val=$&half fall=1 targ v(wbl) val=$&wbl_05 fall=1 td=20n
+meas tran t_fall_bit trig v(bit) val=$&half fall=1 targ v(wbl) val=$&wbl_05 fall=1 td=28n
 let t_settle_rise_ns = max(max(t_rise_wen, t_rise_d), t_rise_back)*1e9
 let t_settle_fall_ns = max(max(t_fall_d, t_fall_wen), t_fall_bit)*1e9
 print t_settle_rise_ns t_settle_fall_ns

@@ -124,7 +124,7 @@ Supplies
 --------
 
 VDD is ramped before VWW or with it. Every word line is held below the write device's threshold
-while VDD is low (0.20 to 0.27 V at worst in the power-up bench with either supply first), but with
+while VDD is low (0.15 to 0.24 V at worst in the power-up bench with either supply first), but with
 VWW held up long before VDD a row rises to 0.40 V at the fast corner.
 
 Operation
@@ -144,14 +144,16 @@ of the write data, so a refresh sends no data through the control logic.
 
    Read of a 0 and of a 1 at the slow corner (ss, 1.08 V, 0 C) on the extracted column with the
    array's loads: ``make datasheet-plots`` (access bench). Access, RWL at half swing to Q at half
-   swing, is 5.36 ns.
+   swing, is 5.52 ns.
 
 Characteristics
 ---------------
 
-Every figure is from the sign-off run of commit 31cd260 on a clean clone, where every run finished
-and every row was met except the model's agreement at tt and 27 C (see Retention and read errors). The power
-row is met by 0.02 uW.
+Every figure is from the sign-off run of commit 261dd6d on a clean clone, where every run finished
+and every row was met except the model's agreement at tt and 27 C (see Retention and read errors).
+The power row is met by 0.03 uW on a macro whose fifteen schematic columns carry estimated bitline
+wires but none of their periphery's lines; column 0 as drawn draws 57 to 69 fC more in a refresh,
+so fifteen drawn columns would add about 0.4 to 0.5 uW (open on signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -167,27 +169,28 @@ row is met by 0.02 uW.
      - macro, column 0 extracted
      - function
    * - Read access, RWL to valid Q, at most 8 ns
-     - 5.36 ns
+     - 5.52 ns
      - slow
      - extracted column
      - access
    * - Retention, 30 samples, at least 50 us
-     - 18.8 ms
+     - 11.2 ms
      - fast
      - extracted column
      - retention
    * - Read margin 40 us after a write, 30 samples, at least 80 mV
-     - 153.3 mV (slow), 204.7 mV (fs)
+     - 157.8 mV (slow), 209.0 mV (fs)
      - all five
      - extracted column
      - margin
    * - Retention power, at most 4 uW
-     - 3.98 uW
+     - 3.97 uW with the checkerboard stored, for a sleep refresh that follows the refresh of the
+       neighbouring row (every column latch changes state)
      - tt
      - macro, column 0 extracted
      - power
    * - Model against transistors, within 20 %
-     - 2.8 %; no transistor figure at tt and 27 C
+     - 3.9 %; no transistor figure at tt and 27 C
      - fast, tt
      - model and extracted column
      - model
@@ -197,7 +200,7 @@ row is met by 0.02 uW.
      - extracted column
      - retention
    * - Array read error 40 us after a write, at most 1e-9
-     - 2.5e-114
+     - 9.8e-115
      - fast
      - model
      - model
@@ -207,12 +210,12 @@ row is met by 0.02 uW.
      - extracted cell
      - cell
    * - WBL held until WWL below 0.5 V
-     - 1.11 ns at least
+     - 1.14 ns at least
      - all five
      - extracted column
      - access
    * - RWL_EN to SAE, at most 5 ns
-     - 3.71 ns
+     - 3.72 ns
      - slow
      - extracted column
      - access
@@ -232,7 +235,7 @@ row is met by 0.02 uW.
      - extracted column
      - sense_window
    * - Sense margin of nominal devices, at least 80 mV
-     - 166.1 mV
+     - 165.2 mV
      - slow, fs
      - extracted column
      - sense_window
@@ -267,17 +270,17 @@ row is met by 0.02 uW.
      - macro, column 0 extracted
      - vref
    * - Bitline at SAE, macro against rig, at most 10 %
-     - 2.1 %
+     - 1.9 %
      - all five
      - macro and rig, extracted columns
      - vref
    * - Logic testbench failures, checks, unknown outputs
-     - 0, 947211, 0
+     - 0, 986084, 0
      - RTL
      - Icarus
      - logic
    * - Logic flow: routing violations, slack at slow and fast
-     - 0, 0.281 ns, 0.104 ns
+     - 0, 0.274 ns, 0.101 ns
      - Liberty slow, fast
      - OpenROAD
      - flow
@@ -300,7 +303,7 @@ Retention is the time a written 1 takes to fall to the level at which its read k
 margin. The retention model (doc/model.rst) integrates the storage node's leakage by path over its
 capacitance, both simulated at the corner by the model's own bench, and spreads leakage and trip
 level by their mismatch. The read-error probability is that of at least one of the 256 bits
-reading wrong after a refresh interval. At 85 C and the fast corner the model gives 27.1 ms against
+reading wrong after a refresh interval. At 85 C and the fast corner the model gives 27.6 ms against
 26.6 ms from the transistors; below about 60 C the cell's leakage falls under what a transient
 resolves, and the curves are the model's alone.
 

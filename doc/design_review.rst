@@ -69,8 +69,8 @@ signoff/pending.
      - Decks hold the step short only through active windows, with a coarse maximum in holds;
        the column benches run each hold and each read as a transient of its own, and retention
        probes are holds of their own from the written levels.
-     - CI prints each bench's CPU and wall time; the clean-clone run of 31cd260 took 63 minutes on
-       8 cores and 468 CPU-minutes, over the 200 of the budget (README; pending, note on the CI
+     - CI prints each bench's CPU and wall time; the clean-clone run of 261dd6d took 74 minutes on
+       8 cores and 508 CPU-minutes, over the 200 of the budget (README; pending, note on the CI
        budget)
    * - R9
      - The replica bitline is clamped by its own dummy read devices and SAE never fires.
@@ -111,14 +111,14 @@ signoff/pending.
        switching event and the solution goes to NaN.
      - blocks every corner and mismatch row
      - The function bench starts at full supply with the column latches set and holds its step
-       to 0.2 ns; the power bench has breakpoints through its supply ramp and its refresh. Every
+       to 0.1 ns; the power bench has breakpoints through its supply ramp and its refresh. Every
        column read and write is a transient of its own, started from the storage nodes held at
-       their levels, at trtol 1 with steps of at most 0.2 ns and the default abstol (holds keep the
+       their levels, at trtol 1 with steps of at most 0.1 ns and the default abstol (holds keep the
        deck's own); one that still stops short is run again once at a quarter of the step (note on
        the column benches' step control).
-     - in the clean-clone run of 31cd260 every run finished, none was run again, and every row was
+     - in the clean-clone run of 261dd6d every run finished, none was run again, and every row was
        met but the model's at tt and 27 C (pending); the function bench with every row 0 and then
-       every row 1 (make function-solid, outside CI)
+       every row 1 (make function-solid, outside CI, not rerun at the 0.1 ns step)
    * - R11
      - fs, a stored 0 read 70 mV above VREF: the predischarge returns 0.67 ns after SAE, before
        the latch has resolved, and flips it.
@@ -196,8 +196,8 @@ signoff/pending.
      - Both trip points are found as crossings by reads at stepped VREF from the same held state;
        retention is found by reads at the margin limit after holds of their own and refined to a
        bracket of 1.2.
-     - margin and retention rows print values at their corners (clean-clone run of 31cd260: margin
-       153.3 mV at slow, retention 18.8 ms at fast, 89.3 ms at tt and 85 C); at tt and 27 C a
+     - margin and retention rows print values at their corners (clean-clone run of 261dd6d: margin
+       157.8 mV at slow, retention 11.2 ms at fast, 89.3 ms at tt and 85 C); at tt and 27 C a
        transient does not resolve the leakage (note on retention at 27 C)
    * - R20
      - Refresh energy 9.1 pJ a row, more than twice what a refresh needs.

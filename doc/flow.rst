@@ -145,7 +145,8 @@ Results
 -------
 
 From ``make flow`` on the control logic with the SLEEP handshake and the cycle interlock (section
-Control logic), ORFS and OpenROAD 26Q2. The run took 184 s on two threads and 262 CPU-seconds.
+Control logic and the write-back select), ORFS and OpenROAD 26Q2, as run in the macro's sign-off
+run (see README), where the flow bench took 163 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -155,22 +156,22 @@ Control logic), ORFS and OpenROAD 26Q2. The run took 184 s on two threads and 26
      - Result
    * - Die
      -
-     - 181.79 by 181.79 um (33,049 um2), core 21,029 um2
+     - 180.66 by 180.66 um (32,638 um2), core 20,822 um2
    * - Cells, fill aside
      -
-     - 489 (8,433 um2, 40 % of the core), of which 77 flip-flops
+     - 506 (8,566 um2, 41 % of the core), of which 78 flip-flops
    * - Routing violations
      - 0
      - 0
    * - Slack at slow
      - at least 0 ns
-     - 0.286 ns (setup 0.598 ns, hold 0.286 ns)
+     - 0.274 ns (setup 0.859 ns, hold 0.274 ns)
    * - Slack at fast
      - at least 0 ns
-     - 0.104 ns (setup 0.740 ns, hold 0.104 ns)
+     - 0.101 ns (setup 0.852 ns, hold 0.101 ns)
 
-ORFS's synthesis gives 311 cells (6,465 um2). The flow adds 92 port buffers, 42 buffers in eleven
-nets from design repair, 32 hold buffers and the clock trees of the three clocks. At both corners
+ORFS's synthesis gives 318 cells (6,364 um2). The flow adds 158 port, repair and hold buffers and
+the clock trees of the three clocks (38 clock buffers and 13 clock inverters). At both corners
 the worst setup path is qc to q, whose 19 ns input delay leaves 1 ns of the done period. The worst
 hold paths run from SLEEP into the first flop of its CLK-domain synchroniser and from d to
 write_data, because the host inputs have no hold budget (0 ns minimum delay). ``wake_seen`` to

@@ -239,6 +239,6 @@ timing generator and word-line drivers stay schematic, are not listed in ``gc_co
 are included by the deck itself.
 
 The same testbench in the macro's models configuration (``signoff sim signoff/hilgem.toml access
---corner slow``), where every gain cell is the extracted gc_cell, gives 5.40 ns of read access and a
-refresh cycle of 21.1 ns, above the 18 ns of the macro's own row (see the note on the refresh cycle
-with the extracted column).
+--corner slow``), where every gain cell is the extracted gc_cell, gives 5.52 ns of read access and a
+refresh cycle of 16.74 ns, within the 18 ns of the macro's own row (sign-off run of the macro's
+configuration, see README).

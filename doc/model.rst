@@ -127,14 +127,14 @@ column). Currents and capacitance are given at the middle of the decay, (V1 + V\
      - tt, 1.2 V, 27 C
      - fast, 1.32 V, 85 C
    * - written level V1
-     - 1.095 V
-     - 1.187 V
+     - 1.101 V
+     - 1.193 V
    * - trip level, 80 mV margin
-     - 0.197 V
-     - 0.300 V
+     - 0.191 V
+     - 0.291 V
    * - trip level, 0 mV margin
-     - 0.132 V
-     - 0.214 V
+     - 0.126 V
+     - 0.203 V
    * - SN capacitance
      - 13.47 fF
      - 12.46 fF
@@ -163,11 +163,11 @@ column). Currents and capacitance are given at the middle of the decay, (V1 + V\
      - 9.1 mV
      - 15.6 mV
    * - dRBL/dSN at the trip level
-     - -1.09
-     - -0.88
+     - -1.08
+     - -0.87
    * - sigma\ :sub:`T`
      - 11.6 mV
-     - 19.6 mV
+     - 19.9 mV
 
 At the typical corner the channel current is not a simple subthreshold current. About 1 fS between
 drain and source in the kit's PSP model, which does not follow ngspice's gmin, carries a third of
@@ -190,34 +190,36 @@ from ``signoff sim signoff/hilgem.toml retention --corner tt --samples 0``.
      - Error
      - Model run
    * - fast, 1.32 V, 85 C
-     - 27.14 ms
+     - 27.59 ms
      - 26.56 ms
-     - +2.2 %
+     - +3.9 %
      - ``signoff sim signoff/hilgem.toml model --corner fast``
    * - tt, 1.2 V, 85 C
-     - 84.6 ms
+     - 86.6 ms
      - 89.3 ms
-     - -5.3 %
+     - -3.1 %
      - ``make model-temperature``
    * - tt, 1.2 V, 27 C
-     - 6.10 s
+     - 6.18 s
      - no value
      - not compared
      - ``signoff sim signoff/hilgem.toml model --corner tt``
 
 Every run simulates the extracted gc_cell and gc_column. The retention deck brackets retention by
 reads at growing ages and prints the geometric middle of its last bracket, which is 24.4 to 29.0 ms
-at fast (a ratio of 1.19) and 81.9 to 97.4 ms at tt and 85 C. The SN levels that its probes record
-lie within 6 mV of the model's decay at fast over the whole decay, and cross the model's trip level
-at 27.3 ms, 0.5 % after the model. At tt and 85 C they lie up to 28 mV above it and cross it at
-about 85.4 ms, 1 % after the model. Most of the error printed is therefore the deck's bracket.
+at fast (a ratio of 1.19) and 81.9 to 97.4 ms at tt and 85 C. The SN levels that its probes record,
+joined linearly between probes, cross the model's trip level at 27.6 ms at fast, 0.2 % after the
+model, and at 87.3 ms at tt and 85 C, 0.8 % after the model (probes of the sign-off run's model and
+retention benches, with the trip levels of the model sweep). Most of the error printed is therefore
+the deck's bracket.
 
-At the typical corner and 27 C the retention deck finds no read failure up to 100 s, because the
+At the typical corner and 27 C the retention deck finds no read failure up to 10 s, because the
 transient does not resolve the cell's 2 fA (doc/notes/femtoampere-transient.md), so the
 specification's agreement at typical and 27 C is still open.
 
-The bench takes 306 CPU-seconds at fast (66 s of block simulations, 238 s of retention deck) and
-363 at tt (72 s and 288 s, the deck's holds running to 100 s before it stops), on one core.
+In the macro's sign-off run (see README) the bench took 213 s at fast (99 s of block simulations,
+114 s of retention deck) and 232 s at tt (100 s and 132 s, the deck's holds running to 10 s before
+it stops), each on one core among others.
 
 Log-normal spread
 -----------------
@@ -227,8 +229,8 @@ Model for Gain-Cell Based eDRAMs" (IEEE Transactions on Circuits and Systems I, 
 by Monte Carlo and on a 0.18 um test chip, finds retention log-normal across an array, with the write
 device's threshold spread dominating. ``make model-lognormal`` holds this model against the retention
 deck's 30 mismatch samples at fast and 85 C (``signoff sim signoff/hilgem.toml retention --corner
-fast``, seeds 1 to 30, about 140 CPU-minutes, run once outside CI). Both sides simulate the extracted
-cell and column.
+fast``, seeds 1 to 30, about 48 CPU-minutes, run once outside CI on the column with its write-back
+driver). Both sides simulate the extracted cell and column.
 
 .. list-table::
    :header-rows: 1
@@ -241,44 +243,46 @@ cell and column.
      - Worst
    * - transistors, 30 samples
      - 30
-     - 31.6 ms
-     - 0.30
-     - 0.10
-     - 18.8 ms
+     - 26.6 ms
+     - 0.40
+     - 0.64
+     - 11.2 ms
    * - model, same count
      - 30
-     - 25.7 ms
+     - 26.1 ms
      - 0.28
      - 0.96
-     - 13.8 ms
+     - 14.0 ms
    * - model
      - 2000
-     - 26.7 ms
+     - 27.2 ms
      - 0.29
      - 0.04
-     - 10.5 ms
+     - 10.6 ms
    * - model, leakage spread alone
      - 2000
-     - 26.8 ms
+     - 27.2 ms
      - 0.29
      - 0.04
-     - 10.8 ms
+     - 11.0 ms
    * - model, trip-level spread alone
      - 2000
-     - 27.1 ms
+     - 27.6 ms
      - 0.024
      - 0.44
-     - 24.7 ms
+     - 25.2 ms
 
-The spread agrees: 0.30 on transistors against the model's 0.29, and the write device's leakage
-spread alone gives 0.29, against 0.024 from the read device and the sense amplifier together, as
-the published model finds. The 30 samples do not reject a log-normal law (p of 0.10). The 2000
-model bits do reject it at 5 % because sigma\ :sub:`L` falls slightly over the decay, which a
-test of that size resolves. The transistors' median lies above the model's by 18 % (their geometric
-mean, 30.0 ms, by 12 %), 2.1 standard errors of a 30-sample mean of ln at this spread, while the
-nominal transistor run (26.56 ms) agrees with the nominal model (27.14 ms). Every transistor sample
-falls on the deck's grid of ages a factor of 1.19 apart (18.8, 22.3, 26.6, 31.6, 37.6, 44.7, 53.1
-and 63.2 ms), which adds less than 0.01 to a sigma of 0.3.
+In the model the write device's leakage spread alone gives 0.29, against 0.024 from the read
+device and the sense amplifier together, as the published model finds. The medians agree (26.6 ms
+on transistors, also their geometric mean, against the model's 26.1 ms for 30 bits and 27.2 ms for
+2000), but the transistors' spread, 0.40, is wider than the model's 0.29 by three standard errors
+of a 30-sample sigma, and their worst sample (11.2 ms) lies below the model's worst of 30 (14.0 ms),
+near its worst of 2000 (10.6 ms). The 30 samples of the column before its write-back driver gave
+0.30; the cause of the wider spread has not been looked for. The 30 samples do not reject a
+log-normal law (p of 0.64). The 2000 model bits do reject it at 5 % because sigma\ :sub:`L` falls
+slightly over the decay, which a test of that size resolves. Every transistor sample falls on the
+deck's grid of ages a factor of 1.19 apart (11.2 to 75.1 ms), which adds less than 0.01 to a
+sigma of 0.3.
 
 .. figure:: model_lognormal.png
 
@@ -304,30 +308,30 @@ column:
      - 55 C
      - 85 C
    * - tt
-     - 18.9 s
-     - 6.10 s
-     - 0.77 s
-     - 84.6 ms
+     - 19.3 s
+     - 6.18 s
+     - 0.78 s
+     - 86.6 ms
    * - slow
-     - 27.3 s
-     - 13.6 s
-     - 2.27 s
-     - 237 ms
+     - 27.8 s
+     - 13.8 s
+     - 2.32 s
+     - 250 ms
    * - fast
-     - 11.1 s
-     - 2.02 s
-     - 0.228 s
-     - 27.1 ms
+     - 11.3 s
+     - 2.04 s
+     - 0.231 s
+     - 27.6 ms
    * - sf
-     - 21.8 s
+     - 22.0 s
      - 8.75 s
-     - 1.23 s
-     - 133 ms
+     - 1.22 s
+     - 132 ms
    * - fs
-     - 18.6 s
-     - 3.82 s
-     - 0.426 s
-     - 48.1 ms
+     - 18.9 s
+     - 3.89 s
+     - 0.436 s
+     - 50.0 ms
 
 .. figure:: model_temperature.png
 
@@ -339,8 +343,8 @@ Read errors
 -----------
 
 The model bench prints the probability that a bit of the 256 reads wrong 40 us after its write, and
-the row model_read_error holds it to 1e-9 at the fast corner. It is 4e-114 there, from the nominal
-27 ms against the spread of the write device's leakage. A write device drawn as the thin-oxide
+the row model_read_error holds it to 1e-9 at the fast corner. It is 9.8e-115 there, from the nominal
+27.6 ms against the spread of the write device's leakage. A write device drawn as the thin-oxide
 sg13_lv_nmos (fault thin_write_device) leaks 4.4 nA there, the model's retention falls to 2 us and
 the probability to 1.
 
@@ -358,7 +362,7 @@ each corner's own temperature, from the same runs. The refresh interval at which
      - 4.2 ms
    * - fs
      - 85 C
-     - 7.4 ms
+     - 7.7 ms
    * - tt
      - 27 C
      - 1.3 s
@@ -367,7 +371,7 @@ each corner's own temperature, from the same runs. The refresh interval at which
      - 18 s
    * - slow
      - 0 C
-     - 24 s
+     - 25 s
 
 .. figure:: model_refresh.png
 

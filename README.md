@@ -107,48 +107,51 @@ row rise to 0.40 V at the fast corner (doc/stress.rst).
 
 ## Results
 
-The figures come from the sign-off run on a clean clone (`.ci/run`, commit 31cd260, 8 cores),
+The figures come from the sign-off run on a clean clone (`.ci/run`, commit 261dd6d, 8 cores),
 except where a row names another run. Column 0 of the core, the column in every column benchmark
-and every gain cell are the extracted layout; the other periphery is schematic with estimated wire
-loads. Rows marked model come from the retention model (doc/model.rst). The drawn column's own
-configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN: every run finished and every row
-was met except the model's agreement at tt and 27 C, which is on signoff/pending. Each column read
-is a transient of its own from the storage nodes held at their levels, with its steps under
-truncation-error control (doc/notes on the column benches' step control); no transient had to be
-run again.
+and every gain cell are the extracted layout. The other fifteen columns are schematic with
+estimated bitline wires but none of their periphery's lines (signoff/pending), and the row and
+timing periphery is schematic with estimated wire loads. Rows marked model come from the retention
+model (doc/model.rst). The drawn column's own configuration ended SIGNOFF PASS and the macro's
+SIGNOFF OPEN: every run finished and every row was met except the model's agreement at tt and
+27 C, which is on signoff/pending. Each column read is a transient of its own from the storage
+nodes held at their levels, with its steps under truncation-error control (doc/notes on the column
+benches' step control); no transient had to be run again.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
 | Checkerboard and inverse, typical | 512 bits | 512 | tt | met |
 | Checkerboard and inverse, every corner | 512 bits | 512 at every corner | all five | met |
-| Read access, RWL rise to valid Q, extracted column | at most 8 ns | 5.36 ns | slow | met |
-| Retention, worst of 30 samples | at least 50 us | 18.8 ms (63.2 ms at best) | fast | met |
-| Read margin 40 us after a write, worst of 30 | at least 80 mV | 153.3 mV at slow, 204.7 (fs), 218.0 (sf), 232.2 (tt), 254.6 (fast) | all five | met |
-| Retention plus refresh power | at most 4 uW | 3.98 uW (9.58 pJ a row, 0.14 uW idle) | tt | met |
-| Model against transistor retention | within 20 % | 2.8 % at fast (model); at tt and 27 C the transistors give no figure (doc/notes on retention at 27 C) | tt, fast | open at tt |
+| Read access, RWL rise to valid Q, extracted column | at most 8 ns | 5.52 ns | slow | met |
+| Retention, worst of 30 samples | at least 50 us | 11.2 ms (75.1 ms at best) | fast | met |
+| Read margin 40 us after a write, worst of 30 | at least 80 mV | 157.8 mV at slow, 209.0 (fs), 209.6 (sf), 211.2 (tt), 233.0 (fast) | all five | met |
+| Retention plus refresh power | at most 4 uW | 3.97 uW (9.57 pJ a row, 0.14 uW idle) with the checkerboard stored, for a sleep refresh that follows the refresh of the neighbouring row, so that every column latch changes state | tt | met |
+| Model against transistor retention | within 20 % | 3.9 % at fast (model); at tt and 27 C the transistors give no figure (doc/notes on retention at 27 C) | tt, fast | open at tt |
 | Retention, typical at 85 C (stretch) | at least 1 ms | 89.3 ms | tt | met, gates nothing |
-| Logic testbench failures, checks, unknown outputs | 0, at least 1000, 0 | 0, 947211, 0 | Icarus | met |
-| OpenROAD flow of the logic, routing violations and worst slack | 0, at least 0 ns | 0, 0.281 ns at slow, 0.104 ns at fast | slow and fast Liberty | met |
+| Logic testbench failures, checks, unknown outputs | 0, at least 1000, 0 | 0, 986084, 0 | Icarus | met |
+| OpenROAD flow of the logic, routing violations and worst slack | 0, at least 0 ns | 0, 0.274 ns at slow, 0.101 ns at fast | slow and fast Liberty | met |
 
 The project's own rows:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Held-1 leakage of the cell | at most 10 pA | 433 fA at fast; at tt, slow and sf below the solver's resolution | met |
-| WBL release after WWL below 0.5 V | above 0 ns | 1.11 to 2.88 ns | met |
-| RWL_EN to SAE through the replica | at most 5 ns | 1.09 to 3.71 ns | met |
+| WBL release after WWL below 0.5 V | above 0 ns | 1.14 to 2.95 ns | met |
+| RWL_EN to SAE through the replica | at most 5 ns | 1.10 to 3.72 ns | met |
 | Refresh cycle, GO to DONE | at most 18 ns | 8.11 to 16.74 ns | met |
 | RWL droop with 16 read currents | at most 100 mV | 12.3 to 27.3 mV | met |
 | Reads 40 mV either side of each trip point | no wrong decision | 0 at slow and fs | met |
-| Read margin of nominal devices, sense-window search | at least 80 mV | 166.1 mV at slow, 223.9 mV at fs | met |
+| Read margin of nominal devices, sense-window search | at least 80 mV | 165.2 mV at slow, 224.9 mV at fs | met |
 | Largest static thick-oxide VGS and VGD | at most 3.3 V | 2.43 V (fast), 2.53 V (sf) | met |
 | Largest thin-oxide VGS, VGD or VDS beside thick-oxide devices | at most 1.65 V | 1.50 V (fast), 1.26 V (sf) | met |
 | Word line above VWW | at most 20 mV | 3.5 mV (fast) | met |
 | Word lines at power-up, VWW first and VDD first | at most 0.3 V | 0.15 to 0.24 V | met |
 | VREF movement, 16 amplifiers firing | at most 15 mV | 5.8 to 13.3 mV | met |
 | Bits read wrong in the VREF bench | 0 | 0 at every corner | met |
-| Bitline at SAE, macro against the column rig | at most 10 % | 1.6 to 2.1 % | met |
-| Array read-error probability 40 us after a write (model) | at most 1e-9 | 2.5e-114 at fast | met |
+| Bitline at SAE, macro against the column rig | at most 10 % | 1.6 to 1.9 % | met |
+| Array read-error probability 40 us after a write (model) | at most 1e-9 | 9.8e-115 at fast | met |
+| Refreshed row's storage nodes on the checkerboard's side, before and after the measured refresh | at least 32 | 32 | met |
+| Column latches that change state in the measured refresh | at least 16 | 16 | met |
 
 Planted faults, each a patch applied to a copy: the predischarge returned with SAE (fails the
 sense-margin row), a substrate tie left without its implant in the drawn column (fails the own latch-up rule check), the
@@ -160,30 +163,31 @@ write back row 0, reads all rows, then writes and reads the inverse. Each access
 cycles and the transient stops on the host's last check, 2.70 us at tt. Crossings away from the
 sign-off corners are in doc/crossings.rst.
 
-The whole of `.ci/run` took 63.1 minutes on 8 cores and 468 CPU-minutes (466 for the macro's
-configuration, 1.5 for the column's) against 200 CPU-minutes, so it fits in 120 minutes only on
+The whole of `.ci/run` took 73.5 minutes on 8 cores and 508 CPU-minutes (506 for the macro's
+configuration, 1.4 for the column's) against 200 CPU-minutes, so it fits in 120 minutes only on
 more than two cores (doc/notes on the CI budget). Per bench, from scripts/bench_times.py on that
 run (seconds; each run has one thread, so the sum of its runs is a bench's CPU time, and its wall
 time is the span from its first run's start to its last run's end):
 
 | Bench | Runs | Longest run | CPU | Wall |
 |---|---|---|---|---|
-| margin | 150 | 138 | 13057 | 1956 |
-| function | 5 | 1672 | 8133 | 1672 |
-| retention | 31 | 159 | 3783 | 3246 |
-| vref | 5 | 162 | 752 | 177 |
-| model | 2 | 225 | 418 | 225 |
-| power | 1 | 417 | 417 | 417 |
-| access | 5 | 66 | 285 | 3327 |
-| sense_window | 2 | 149 | 271 | 149 |
-| flow | 1 | 262 | 262 | 262 |
-| powerup | 5 | 23 | 100 | 41 |
-| stress | 2 | 44 | 85 | 62 |
-| logic | 1 | 15 | 15 | 15 |
+| margin | 150 | 132 | 13640 | 2363 |
+| function | 5 | 2064 | 10177 | 2064 |
+| retention | 31 | 149 | 3502 | 3550 |
+| vref | 5 | 153 | 751 | 164 |
+| power | 1 | 720 | 720 | 720 |
+| model | 2 | 232 | 445 | 232 |
+| sense_window | 2 | 180 | 336 | 182 |
+| access | 5 | 64 | 281 | 3623 |
+| flow | 1 | 163 | 163 | 163 |
+| stress | 2 | 45 | 82 | 53 |
+| powerup | 5 | 18 | 81 | 36 |
+| logic | 1 | 11 | 11 | 11 |
 | cell | 5 | 0 | 2 | 2 |
 
-The runs shared eight cores, so a run that overlapped others took longer than alone (the function
-bench at slow takes about 1295 CPU-s alone). The planted faults took a further 193 s.
+The runs shared eight cores, so a run that overlapped others took longer than alone. The function
+bench holds its step to 0.1 ns (doc/notes on runs aborted with 'timestep too small'), which made
+it the second costliest bench. The planted faults took a further 220 s.
 
 ## Files
 

@@ -25,10 +25,10 @@ thread each, whose cost is set by the number of PSP device evaluations.
 
 ## Where the time goes
 
-The clean-clone run of 31cd260 took 468 CPU-minutes, 63.1 minutes on 8 cores: margin 218 (150
-samples at 87 s), function 136 (five corners on shared cores; about 22 a corner alone), retention 63
-(31 runs at 122 s), the VREF bench 13, model, power, access, sense window, flow, power-up and
-stress 30 together, the planted faults about 3 and the column's configuration 1.5. The locked rows
+The clean-clone run of 261dd6d took 508 CPU-minutes, 73.5 minutes on 8 cores: margin 227 (150
+samples at 91 s), function 170 (five corners at a 0.1 ns step on shared cores, 34 at the longest),
+retention 58 (31 runs at 113 s), the VREF bench 13, power, model, sense window, access, flow,
+stress and power-up 35 together, the planted faults about 4 and the column's configuration 1.4. The locked rows
 fix the sample counts and corners.
 
 ## Why it does not fit
