@@ -210,8 +210,8 @@ reads at growing ages and prints the geometric middle of its last bracket, which
 at fast (a ratio of 1.19) and 81.9 to 97.4 ms at tt and 85 C. The SN levels that its probes record,
 joined linearly between probes, cross the model's trip level at 27.6 ms at fast, 0.2 % after the
 model, and at 87.3 ms at tt and 85 C, 0.8 % after the model (probes of the sign-off run's model and
-retention benches, with the trip levels of the model sweep). Most of the error printed is therefore
-the deck's bracket.
+retention benches, against the model's trip levels of 0.291 V at fast and 0.220 V at tt and 85 C).
+Most of the error printed is therefore the deck's bracket.
 
 At the typical corner and 27 C the retention deck finds no read failure up to 10 s, because the
 transient does not resolve the cell's 2 fA (doc/notes/femtoampere-transient.md), so the

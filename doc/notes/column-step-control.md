@@ -47,10 +47,10 @@ only roughly. A run at reltol 3e-4 and 0.05 ns found no operating point.
 The margin, sense-window and retention decks run at trtol 1 with steps of at most 0.5 ns through
 every write and read. Their figures are within a bracket step (20 mV) of the 0.05 ns reference at
 both corners, and on the safe side of it. The margin of a 0 at slow, the row's worst, reads 10 mV
-below the reference. The function bench kept trtol 7 with its 0.2 ns step (0.1 ns since, note on runs aborted with 'timestep too small'), because its figure is
-the count of correct bits. A maximum step of 0.5 ns there read 476 of 512 bits at tt. At trtol 3
-with 0.5 ns it read 512 bits at slow in 13763 time points (against 18134 at tt with the present
-setting), but the fast corner aborted with 'timestep too small' at 1.21 us (signoff sim, outside
+below the reference. The function bench kept trtol 7 with its 0.2 ns step (0.1 ns since, note on
+runs aborted with 'timestep too small'), because its figure is the count of correct bits. A maximum
+step of 0.5 ns there read 476 of 512 bits at tt. At trtol 3 with 0.5 ns it read 512 bits at slow in
+13763 time points (against 18134 at tt with the 0.2 ns step), but the fast corner aborted with 'timestep too small' at 1.21 us (signoff sim, outside
 CI), so that setting was not taken.
 
 ## Aborts at abstol 1e-15
