@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
-GENERATED := spice/gc_column.spice spice/gc_column_est.spice spice/hilgem_core.spice spice/hilgem.spice benches/checkerboard_ic.spice benches/latch_ic_function.spice benches/power_macro.spice
+GENERATED := spice/gc_column.spice spice/gc_column_est.spice spice/hilgem_core.spice spice/hilgem.spice benches/checkerboard_ic.spice benches/latch_ic_function.spice benches/latch_ic_host.spice benches/power_macro.spice
 
 include synth/synth.mk
 include layout/layout.mk

@@ -87,7 +87,7 @@ Host protocol
 -------------
 
 An access is presented at a CLK rise (CE high, WE, A and D) and presented again until READY is high
-at the rise. A read's data appears on Q and is valid at the next rise with READY high. While the
+at the rise. A read's data appears on Q at the CLK fall before the next rise with READY high. While the
 macro is awake READY is low at the rise after each access or refresh, and at the rise that an awake
 refresh takes, so back-to-back accesses take two CLK cycles (three when a cycle's DONE falls after
 the next rise, which the slowest corner does not reach).

@@ -207,8 +207,8 @@ signoff/pending.
        refresh to 15.6 pJ. Its gate_up pull-up (XGR) is now 2 um and its output pull-up 3 um, and
        the replica word line is a quarter of a row behind a driver whose output stage is scaled to
        match (wwl_replica). That refresh took 10.9 pJ (run p1). The gate_up leg of both drivers is
-       now narrowed as well (XGC 8 um, XGF and XGN 3 um), the read-data flops see DONE only in a
-       read, one inverter serves all falling-edge REFCLK flops, and each column writes back its
+       now narrowed as well (XGC 8 um, XGF and XGN 3 um), the read-data flops see no clock in a
+       sleep refresh, one inverter serves all falling-edge REFCLK flops, and each column writes back its
        own latch (P1). A sleep refresh of a checkerboard row after its neighbour's takes 9.57 pJ
        (logic 0.78, buffers 0.15, timing generator 3.32, word-line drivers 2.82, read word-line
        drivers 0.56, columns 1.94) and 3.97 uW at tt (run w4, schematic with extracted column 0).
@@ -309,3 +309,53 @@ write. Two faults were found.
        five data patterns (note on refresh data through the control logic). The schematic columns
        carry no estimate of any periphery line, Q's included, which stands in signoff/pending.
      - power bench at tt
+
+Read-data register change
+-------------------------
+
+The read-data register's clock (H1) was changed in its written form, before it was built, after a
+review by a reviewer who had no part in it and was given only the specification and the change. The
+reviewer modelled the ``finished`` synchroniser and the new load in Icarus with a 0.5 ns DONE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - Host reads through the synthesised logic returned 0x0000: ``q`` was clocked by DONE (0.3 to
+       1.1 ns high) through one unbuffered nor3_1.
+     - breaks function
+     - ``q`` loads at the CLK fall that clears ``busy``.
+     - host bench, row host_reads
+   * - H2
+     - The load comes 10 to 30 ns after DONE. If the column latch reset with SAE, ``q`` would take
+       the reset value.
+     - breaks function, if so
+     - None needed: the sense amplifier's NOR latch holds QC until the next sense.
+     - host bench, Q read at the CLK fall after DONE has fallen
+   * - H3
+     - A read, then SLEEP and CLK stopped before the load, then a sleep refresh: ``q`` would load
+       the refreshed row on wake.
+     - not reachable under the protocol
+     - None: CLK runs 5.2 us after SLEEP rises, and a sleep refresh starts at least 3.75 us after
+       it, so the load (within three CLK cycles of the start) comes first.
+     - none beyond the logic bench's monitor, which fails any CLK stop that breaks the host rules
+   * - H4
+     - The ``finished`` flop and the clear of GO still run on the short DONE pulse, which the
+       constraints declared as a 20 ns clock.
+     - lock-up, if a synthesis ever weakened it
+     - The done clock is declared high for 0.3 ns, and the flow's figures include the worst
+       pulse-width slack.
+     - flow bench (rows flow_slack_slow, flow_slack_fast); done_high_ns in the host bench
+   * - H5
+     - Q is now launched by a CLK fall and qc crosses into the CLK domain.
+     - unchecked paths
+     - Q has an output delay against clk, and qc an input delay against clk with the reason in the
+       constraints.
+     - flow bench
+

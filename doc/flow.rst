@@ -48,8 +48,8 @@ change.
 
 ``flow/timing.tcl`` then times ``6_final.odb`` in one OpenROAD session for each library corner,
 with only that corner's Liberty loaded. It reads the committed SDC, propagates the clocks, extracts
-the parasitics with the kit's OpenRCX rules and reports ``check_setup``, the worst paths and the
-worst setup and hold slack. ``flow/figures.py`` reads the detailed router's count of violations
+the parasitics with the kit's OpenRCX rules and reports ``check_setup``, the worst paths, the worst
+clock pulse-width check and the worst setup and hold slack. ``flow/figures.py`` reads the detailed router's count of violations
 (``detailedroute__route__drc_errors`` in ``5_2_route.json``) and the two timing reports.
 
 .. list-table::
@@ -69,8 +69,8 @@ The kit's standard-cell Liberty has its slow and fast corners at 125 C and -40 C
 library corners lie outside the macro's 0 to 85 C range.
 
 The script exits with an error, and prints no figure, if a report or the router's count is
-missing or cannot be read, if a slack is not a finite number, or if ``check_setup`` found an
-unclocked or unconstrained point. A flow that fails stops ``make`` with the end of its log
+missing or cannot be read, if the pulse-width check or a slack is missing or is not a finite
+number, or if ``check_setup`` found an unclocked or unconstrained point. A flow that fails stops ``make`` with the end of its log
 (``build/flow/flow.log``).
 
 .. list-table::
@@ -81,7 +81,8 @@ unclocked or unconstrained point. A flow that fails stops ``make`` with the end 
    * - flow.route_violations
      - violations left by the detailed router
    * - flow.slack_slow_ns
-     - worst of setup and hold slack at the slow corner, recovery and removal included
+     - worst of setup, hold and clock pulse-width slack at the slow corner, recovery and removal
+       included
    * - flow.slack_fast_ns
      - the same at the fast corner
 
@@ -105,8 +106,8 @@ Clocks and constraints
      - refresh sequencer
    * - done
      - done
-     - 20 ns
-     - read data q, and the clear of both go registers
+     - 20 ns, high for 0.3 ns
+     - ``finished``, and the clear of both go registers
 
 The three clocks are declared asynchronous to each other. Every path between them crosses through
 a two-stage synchroniser, through the refresh count (which changes on refclk falling edges, well
@@ -125,8 +126,8 @@ the refresh write-back, which the timing generator times. Clock uncertainty is 0
      - clk
      - 6 ns and 0 ns input
    * - qc
-     - done
-     - 19 ns and 1 ns input
+     - clk
+     - 0 ns and 1 ns input
    * - ready, row, go, rd, wr, dc
      - clk
      - 6 ns and 0 ns output
@@ -134,19 +135,23 @@ the refresh write-back, which the timing generator times. Clock uncertainty is 0
      - refclk
      - 750 ns and 0 ns output
    * - q
-     - done
+     - clk
      - 6 ns and 0 ns output
 
-Every input is driven by sg13g2_buf_4, and every output carries 10 fF. The qc budget follows from
-the timing generator, which raises done four delay cells after the sense latches set qc. The latches
-then hold qc until the next sense.
+Every input is driven by sg13g2_buf_4, and every output carries 10 fF. q is loaded at the clk fall
+at which the cycle's done fall has passed both ``finished`` synchroniser flops. qc has settled in
+the column latches before done falls, so before the clk rise that precedes that fall, and the
+latches hold it until the next sense, which no cycle starts before the following rise, so qc is
+timed as launched at that rise. done is high only while it clears go, 0.33 ns at fast and 1.06 ns
+at slow in the host bench (run host_all), and its waveform gives it 0.3 ns at both library corners,
+so the pulse-width check of the ``finished`` flop sees the real strobe.
 
 Results
 -------
 
-From ``make flow`` on the control logic with the SLEEP handshake and the cycle interlock (section
-Control logic and the write-back select), ORFS and OpenROAD 26Q2, as run in the macro's sign-off
-run (see README), where the flow bench took 163 CPU-seconds.
+From ``make flow`` on the control logic with the read-data register on CLK (section Registers and
+signals of the control logic's document), ORFS and OpenROAD 26Q2, run in the working tree of the
+commit that made the change, before the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -156,26 +161,28 @@ run (see README), where the flow bench took 163 CPU-seconds.
      - Result
    * - Die
      -
-     - 180.66 by 180.66 um (32,638 um2), core 20,822 um2
+     - 180.99 by 180.99 um (32,757 um2), core 20,891 um2
    * - Cells, fill aside
      -
-     - 506 (8,566 um2, 41 % of the core), of which 78 flip-flops
+     - 526 (8,722 um2, 42 % of the core), of which 78 flip-flops
    * - Routing violations
      - 0
      - 0
    * - Slack at slow
      - at least 0 ns
-     - 0.274 ns (setup 0.859 ns, hold 0.274 ns)
+     - 0.082 ns (pulse width 0.082 ns, setup 1.778 ns, hold 0.314 ns)
    * - Slack at fast
      - at least 0 ns
-     - 0.101 ns (setup 0.852 ns, hold 0.101 ns)
+     - 0.106 ns (pulse width 0.226 ns, setup 3.000 ns, hold 0.106 ns)
 
-ORFS's synthesis gives 318 cells (6,364 um2). The flow adds 158 port, repair and hold buffers and
-the clock trees of the three clocks (38 clock buffers and 13 clock inverters). At both corners
-the worst setup path is qc to q, whose 19 ns input delay leaves 1 ns of the done period. The worst
-hold paths run from SLEEP into the first flop of its CLK-domain synchroniser and from d to
-write_data, because the host inputs have no hold budget (0 ns minimum delay). ``wake_seen`` to
-``asleep`` comes between them.
+ORFS's synthesis gives 315 cells (6,394 um2). The flow adds 163 repair and hold buffers and the
+clock trees of the three clocks (37 clock buffers and 29 clock inverters). The worst pulse-width
+check is the ``finished`` flop's clock low phase, which is DONE's 0.3 ns high time after its
+inverter, against 0.23 ns required by the slow library at 125 C, where a real DONE is 1.06 ns long.
+The worst setup path at both corners runs from ``finished_seen``, a CLK-fall flop, to READY, which
+has half a period less its 6 ns output delay. The worst hold paths run from SLEEP into the first flop
+of its CLK-domain synchroniser and from d to write_data, because the host inputs have no hold budget
+(0 ns minimum delay).
 
 Limitations
 -----------

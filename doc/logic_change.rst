@@ -14,7 +14,8 @@ Host protocol
 
 CE, WE, A and D are sampled at the CLK rise. An access is performed only if READY is high at that
 rise, and otherwise the host presents it again. Q holds the data of the last read and is valid at
-the next rise with READY high. READY is decoded from flops on both CLK edges and is steady at each
+the next rise with READY high. It changes at the CLK fall before that rise, where READY rises too.
+READY is decoded from flops on both CLK edges and is steady at each
 rise. While awake it is low at the rise after each access or refresh (at two rises when DONE falls
 after the next rise) and at the rise that an awake refresh takes, so back-to-back accesses take two
 CLK cycles each.
@@ -234,9 +235,10 @@ Registers and signals
      - 0
      - loaded at a start, held while ``busy``, then cleared
    * - ``q``
-     - DONE rise in a read
+     - CLK fall
      - 0
-     - read data, loaded at the end of a read
+     - read data, loaded from ``qc`` in a host read at the fall where ``finished_meta`` and
+       ``finished_seen`` differ, the fall that clears ``busy``
 
 The decoded signals are ``busy`` (``started XOR finished_seen``), ``start_refresh`` (a tick or
 ``refresh_due``, the core owned and not ``busy``), ``ready`` (``wake AND NOT sleep_seen AND NOT
@@ -245,9 +247,11 @@ asleep_seen AND NOT busy`` and no refresh wanted) and ``start_access`` (CE and `
 Each signal that crosses between the CLK, REFCLK and DONE clocks passes two flops, except ``count``
 and ``started``. The CLK domain reads ``count`` only at the start of an awake refresh, at most 140
 ns after the tick and 1.1 us before the count changes. ``started`` is steady from the start of a
-cycle until after DONE has fallen. The flow treats DONE as a clock for ``q`` and ``finished`` and
-the three clocks as asynchronous groups. The clock of ``q`` is DONE gated by ``rd_access`` and NOT
-``wr_access``, which change only while DONE is low, so a refresh never clocks it. DC carries
+cycle until after DONE has fallen. The flow treats DONE as the clock of ``finished`` and the three
+clocks as asynchronous groups. ``qc`` is read into ``q`` without a synchroniser, because the column
+latches hold it from the sense until the next one, and the load comes half a CLK period after
+``finished_meta`` has taken the DONE fall. A refresh never loads ``q``, and with CLK stopped in
+sleep its sixteen flops see no clock. DC carries
 ``write_data`` only in a host write (WR high, RD low) and is low at every other time. WB, the
 columns' write-back select, comes from ``write_back``, a register that is loaded low at the start
 of a host access, high at the start of an awake refresh, and high again with ``rd_access`` and

@@ -7,9 +7,10 @@ set refresh_period 2500.0
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name refclk -period $refresh_period [get_ports refclk]
 
-# done is the timing generator's end-of-cycle strobe. it clocks the read data register and
-# clears go, at most once an access period.
-create_clock -name done -period $clk_period [get_ports done]
+# done is the timing generator's end-of-cycle strobe. its fall clocks the finished flop, and it
+# clears go, which ends it, so it is high only for the loop through the logic and the core: 0.33 ns
+# at the fast corner. the waveform carries that, so that the pulse-width check sees the real strobe.
+create_clock -name done -period $clk_period -waveform {0 0.3} [get_ports done]
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -33,10 +34,11 @@ set host_inputs [get_ports {rst_n sleep ce we a[*] d[*]}]
 set_input_delay -clock clk -max [expr {0.3 * $clk_period}] $host_inputs
 set_input_delay -clock clk -min 0.0 $host_inputs
 
-# qc settles in the sense latches four delay cells before done rises, and holds until the
-# next sense
-set_input_delay -clock done -max [expr {$clk_period - 1.0}] [get_ports {qc[*]}]
-set_input_delay -clock done -min 1.0 [get_ports {qc[*]}]
+# qc has settled in the sense latches before done falls, which is at least one clk rise before the
+# fall that loads q, and it holds until the next sense, which no cycle starts before the following
+# rise. it is timed as launched at that first rise.
+set_input_delay -clock clk -max 0.0 [get_ports {qc[*]}]
+set_input_delay -clock clk -min 1.0 [get_ports {qc[*]}]
 
 # outputs to the core and the host
 set core_outputs [get_ports {row[*] go rd wr wb dc[*]}]
@@ -46,5 +48,5 @@ set_output_delay -clock clk -max [expr {0.3 * $clk_period}] $core_outputs
 set_output_delay -clock clk -min 0.0 $core_outputs
 set_output_delay -clock refclk -max [expr {0.3 * $refresh_period}] -add_delay $core_outputs
 set_output_delay -clock refclk -min 0.0 -add_delay $core_outputs
-set_output_delay -clock done -max [expr {0.3 * $clk_period}] [get_ports {q[*]}]
-set_output_delay -clock done -min 0.0 [get_ports {q[*]}]
+set_output_delay -clock clk -max [expr {0.3 * $clk_period}] [get_ports {q[*]}]
+set_output_delay -clock clk -min 0.0 [get_ports {q[*]}]

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Routing violations and worst slack of the routed control logic, from the flow's reports."""
+"""Routing violations and worst slack (setup, hold and clock pulse width) of the routed control logic,
+from the flow's reports."""
 
 import argparse
 import json
@@ -10,6 +11,8 @@ from pathlib import Path
 
 ROUTE_KEY = "detailedroute__route__drc_errors"
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$")
+PULSE_CHECK = "Check: sequential_clock_pulse_width"
+SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
 
 
 class ReportError(Exception):
@@ -36,17 +39,38 @@ def route_violations(path):
     return value
 
 
+def pulse_slack(path, lines):
+    """Slack of the worst clock pulse-width check, from report_check_types -verbose."""
+    starts = [number for number, line in enumerate(lines) if line.strip() == PULSE_CHECK]
+    if not starts:
+        raise ReportError(f"{path} has no pulse-width check")
+    if len(starts) > 1:
+        raise ReportError(f"{path} line {starts[1] + 1}: a second pulse-width check")
+    for number in range(starts[0] + 1, len(lines)):
+        match = SLACK.match(lines[number])
+        if match:
+            try:
+                value = float(match.group(1))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise ReportError(f"{path} line {number + 1}: pulse-width slack '{match.group(1)}' is not a number")
+            return value
+    raise ReportError(f"{path}: the pulse-width check has no slack")
+
+
 def worst_slack(path):
-    """Worst of setup and hold slack in ns, with both of them."""
+    """Worst of setup, hold and pulse-width slack in ns, with each of them."""
     text = read(path)
+    lines = text.splitlines()
 
     # check_setup heads the report: an unclocked or unconstrained point leaves a slack that means nothing
-    warnings = [line for line in text.splitlines() if line.startswith("Warning:")]
+    warnings = [line for line in lines if line.startswith("Warning:")]
     if warnings:
         raise ReportError(f"{path}: {warnings[0]}")
 
     found = {}
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(lines, 1):
         match = WORST.match(line)
         if not match:
             continue
@@ -64,7 +88,8 @@ def worst_slack(path):
     missing = [kind for kind in ("max", "min") if kind not in found]
     if missing:
         raise ReportError(f"{path} has no worst {' or '.join(missing)} slack")
-    return min(found["max"], found["min"]), found["max"], found["min"]
+    pulse = pulse_slack(path, lines)
+    return min(found["max"], found["min"], pulse), found["max"], found["min"], pulse
 
 
 def main():

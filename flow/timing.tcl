@@ -14,5 +14,6 @@ set report $::env(TIMING_REPORT)
 check_setup -verbose > $report
 report_checks -path_delay max -group_path_count 3 -fields {slew cap} -digits 4 >> $report
 report_checks -path_delay min -group_path_count 3 -fields {slew cap} -digits 4 >> $report
+report_check_types -min_pulse_width -verbose -digits 4 >> $report
 report_worst_slack -max -digits 4 >> $report
 report_worst_slack -min -digits 4 >> $report

@@ -52,7 +52,7 @@ module hilgem_ctrl (
     logic        wr_access;
     logic        write_back;
     logic [15:0] write_data;
-    logic        read_clock;
+    logic        read_done;
 
     // go falls as soon as the timing generator raises done
     assign clear_n = rst_n & ~done;
@@ -199,14 +199,15 @@ module hilgem_ctrl (
     assign wb = write_back | refresh_active;
     assign dc = (wr && !rd) ? write_data : 16'd0;
 
-    // read data, clocked by done in reads only, so a refresh leaves the 16 flops still. rd_access
-    // and wr_access change only while done is low, so the gated clock cannot glitch.
-    assign read_clock = done & rd_access & !wr_access;
+    // read data, loaded at the clk fall at which the done fall of a host read reaches finished_seen.
+    // qc holds in the sense latches from done until the next sense, and no cycle starts before the
+    // following rise, where READY first shows the read finished.
+    assign read_done = rd_access && !wr_access && (finished_meta ^ finished_seen);
 
-    always_ff @(posedge read_clock or negedge rst_n)
+    always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
             q <= 16'd0;
-        else if (rd && !wr)
+        else if (read_done)
             q <= qc;
 
 endmodule

@@ -114,6 +114,7 @@ def main(circuits, benches):
     (pathlib.Path(benches) / "checkerboard_ic.spice").write_text("\n".join(checkerboard()) + "\n")
     (pathlib.Path(benches) / "power_macro.spice").write_text("\n".join(flat_macro()) + "\n")
     (pathlib.Path(benches) / "latch_ic_function.spice").write_text("\n".join(latches()) + "\n")
+    (pathlib.Path(benches) / "latch_ic_host.spice").write_text("\n".join(latches("xmacro.", "xmacro.xcore.")) + "\n")
 
 
 if __name__ == "__main__":

@@ -32,13 +32,15 @@ def test_route_violations_counted():
     assert figures(result.stdout)["route_violations"] == 4
 
 
-# worst of setup and hold, each corner from its own report
+# worst of setup, hold and clock pulse width, each corner from its own report
 
 @pytest.mark.parametrize("slow, fast, slack_slow, slack_fast", [
     ("flow_timing_setup_worse.rpt", "flow_timing_hold_worse.rpt", 0.25, 0.04),
     ("flow_timing_hold_worse.rpt", "flow_timing_setup_worse.rpt", 0.04, 0.25),
+    ("flow_timing_pulse_worse.rpt", "flow_timing_setup_worse.rpt", 0.02, 0.25),
+    ("flow_timing_setup_worse.rpt", "flow_timing_pulse_worse.rpt", 0.25, 0.02),
 ])
-def test_worst_of_setup_and_hold(slow, fast, slack_slow, slack_fast):
+def test_worst_of_setup_hold_and_pulse(slow, fast, slack_slow, slack_fast):
     result = run(slow=slow, fast=fast)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -52,6 +54,12 @@ def test_negative_slack_is_printed():
     assert figures(result.stdout)["slack_fast_ns"] == pytest.approx(-0.31, abs=1e-6)
 
 
+def test_violated_pulse_width_is_printed():
+    result = run(fast="flow_timing_pulse_violated.rpt")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["slack_fast_ns"] == pytest.approx(-0.05, abs=1e-6)
+
+
 # reports that must give no figure
 
 @pytest.mark.parametrize("slow, says", [
@@ -62,6 +70,10 @@ def test_negative_slack_is_printed():
     ("flow_timing_unclocked.rpt", "'INF' is not a number"),
     ("flow_timing_twice.rpt", "a second worst max slack"),
     ("flow_timing_unconstrained.rpt", "missing set_input_delay"),
+    ("flow_timing_no_pulse.rpt", "has no pulse-width check"),
+    ("flow_timing_pulse_garbled.rpt", "pulse-width slack 'O.3288' is not a number"),
+    ("flow_timing_pulse_twice.rpt", "a second pulse-width check"),
+    ("flow_timing_pulse_no_slack.rpt", "the pulse-width check has no slack"),
 ])
 def test_bad_timing_report_fails(slow, says):
     result = run(slow=slow)
