@@ -85,7 +85,7 @@ XWIRE15 wwl15 0 cparasitic c=8f
 .include ../spice/timing_gen.spice
 
 .control
-save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(xtg.rwwl) v(vdd) v(vww) v(wwl_en) v(xwwl0.gate_up) v(xwwl0.hold_top) v(xwwl0.up_top)
+save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(xtg.rwwl) v(vdd) v(vww) v(wwl_en) v(xwwl0.hold_top) v(xwwl0.up_top)
 
 * VWW first, then VDD
 tran 20n 6u 0 20n
@@ -155,10 +155,10 @@ if level > wwl_max_vww_first_v
   let wwl_max_vww_first_v = level
 end
 let rwwl_max_vww_first_v = vecmax(v(xtg.rwwl))
-let gate_up_min_vww_first_v = vecmin(v(xwwl0.gate_up))
+let up_top_min_vww_first_v = vecmin(v(xwwl0.up_top))
 echo "wwl_max_vww_first_v = $&wwl_max_vww_first_v"
 echo "rwwl_max_vww_first_v = $&rwwl_max_vww_first_v"
-wrdata vww_first.txt v(vdd) v(vww) v(wwl0) v(xtg.rwwl) v(wwl_en) v(xwwl0.gate_up) v(xwwl0.hold_top)
+wrdata vww_first.txt v(vdd) v(vww) v(wwl0) v(xtg.rwwl) v(wwl_en) v(xwwl0.up_top) v(xwwl0.hold_top)
 
 * VDD first, then VWW
 alter @vdd[pwl] = [ 0 0 1u 0 3u $&supply_vdd 6u $&supply_vdd ]
@@ -232,7 +232,7 @@ end
 let rwwl_max_vdd_first_v = vecmax(v(xtg.rwwl))
 echo "wwl_max_vdd_first_v = $&wwl_max_vdd_first_v"
 echo "rwwl_max_vdd_first_v = $&rwwl_max_vdd_first_v"
-wrdata vdd_first.txt v(vdd) v(vww) v(wwl0) v(xtg.rwwl) v(wwl_en) v(xwwl0.gate_up) v(xwwl0.hold_top)
+wrdata vdd_first.txt v(vdd) v(vww) v(wwl0) v(xtg.rwwl) v(wwl_en) v(xwwl0.up_top) v(xwwl0.hold_top)
 
 let wwl_max_v = tran1.wwl_max_vww_first_v
 if wwl_max_vdd_first_v > wwl_max_v

@@ -35,7 +35,7 @@ xcell13 wwl vdd 0 0 vdd 0 gc_cell
 xcell14 wwl 0 0 0 vdd 0 gc_cell
 xcell15 wwl vdd 0 0 vdd 0 gc_cell
 
-.nodeset v(xdut.up_top)={vww} v(xdut.gate_up)={vww} v(wwl)=0
+.nodeset v(xdut.up_top)={vww} v(wwl)=0
 
 .tran 10p 36n
 

@@ -184,7 +184,7 @@ so fifteen drawn columns would add about 0.4 to 0.5 uW (open on signoff/pending)
      - extracted column
      - margin
    * - Retention power, at most 4 uW
-     - 3.97 uW with the checkerboard stored, for a sleep refresh that follows the refresh of the
+     - 3.42 uW with the checkerboard stored, for a sleep refresh that follows the refresh of the
        neighbouring row (every column latch changes state)
      - tt
      - macro, column 0 extracted
@@ -210,7 +210,7 @@ so fifteen drawn columns would add about 0.4 to 0.5 uW (open on signoff/pending)
      - extracted cell
      - cell
    * - WBL held until WWL below 0.5 V
-     - 1.14 ns at least
+     - 1.21 ns at least
      - all five
      - extracted column
      - access
@@ -220,7 +220,7 @@ so fifteen drawn columns would add about 0.4 to 0.5 uW (open on signoff/pending)
      - extracted column
      - access
    * - Refresh cycle, at most 18 ns
-     - 16.74 ns
+     - 16.64 ns
      - slow
      - extracted column
      - access

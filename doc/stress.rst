@@ -3,7 +3,7 @@ Word-line driver and device stress
 
 Each row has one wwl_driver (spice/wwl_driver.spice). The timing generator drives the replica word
 line, a quarter of a row, from wwl_replica (spice/wwl_replica.spice), which has the same select gate
-and level shifter and a quarter of the gate_up leg and output stage. The driver shifts the core-level product of SEL and EN to a word line that swings
+and level shifter and a quarter of the output stage. The driver shifts the core-level product of SEL and EN to a word line that swings
 from VSS to VWW (3.0 to 3.6 V), draws no static current, and holds every terminal pair of its
 thick-oxide devices within the kit's rating in idle, which is where a word line spends all but a
 few nanoseconds of every refresh interval.
@@ -45,12 +45,13 @@ most VWW less VDD less a threshold. On the side that is pulled down during a wri
 cascode's gate follows select_n. That node falls to a threshold above VSS, but only while the row
 is selected, and gives the pair the drive to flip at the slow corner.
 
-The output pmos is driven from gate_up, a leg of its own with the same select_n-gated cascode and a
-pull-up from the idle-low node of the latch. That pull-up is narrow (2 um), because it conducts
-against the leg until hold_top has risen, and the output pmos is 3 um, because it conducts into the
-falling word line until gate_up has risen. The output pmos is cascoded by a pmos whose gate is
-on VDD, and the pull-down is a thick-oxide nmos with its gate on VDD over a core switch, so no output
-device has VWW across its gate while the word line is low.
+The output pmos is driven from up_top, so it turns on as soon as the up leg has pulled that node
+down, and a write has no leg of its own for the output gate. At the fall the output pmos conducts
+into the falling word line until the weak pmos of the pair (XMP1) has raised up_top, which is why
+the output pmos is only 2 um. It is cascoded by a pmos whose gate is on VDD, and the pull-down is
+a thick-oxide nmos with its gate on VDD over a core switch, so no output device has VWW across its
+gate while the word line is low. The energy of each device and the sizes tried are in the note on
+crossover in the word-line driver.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +59,7 @@ device has VWW across its gate while the word line is low.
    * - Node
      - Idle
      - Selected (write)
-   * - up_top, gate_up
+   * - up_top
      - VWW
      - about 0.6 V (a pmos threshold)
    * - hold_top
@@ -78,9 +79,8 @@ VSS. In idle they carry leakage only, and each draws a few microamperes during a
 Edges
 -----
 
-Figures for the driver with an 8 um gate_up pull-up and a 6 um output pmos, from a hand run of the driver testbench (benches/wwl_driver_tb.sp, with its .nodeset line
-moved to the new node names in a copy under build/) with a row of 16 cells, 10 to 90 % of VWW for the
-edges and from EN at VDD/2 to the word line at VWW/2 for the delays.
+Figures from the driver testbench (benches/wwl_driver_tb.sp) with a row of 16 cells, 10 to 90 %
+of VWW for the edges and from EN at VDD/2 to the word line at VWW/2 for the delays.
 
 .. list-table::
    :header-rows: 1
@@ -92,38 +92,44 @@ edges and from EN at VDD/2 to the word line at VWW/2 for the delays.
      - EN to WWL down (ns)
      - Above VWW (mV)
    * - tt
-     - 0.66
-     - 0.65
-     - 1.59
-     - 0.57
-     - 8.6
+     - 1.62
+     - 0.27
+     - 1.76
+     - 0.31
+     - 5.5
    * - slow
-     - 0.71
-     - 1.47
-     - 2.08
-     - 1.43
-     - 7.5
+     - 2.02
+     - 0.53
+     - 2.30
+     - 0.53
+     - 1.8
    * - fast
-     - 0.73
-     - 0.43
-     - 1.77
-     - 0.37
-     - 14.5
+     - 1.49
+     - 0.20
+     - 1.58
+     - 0.22
+     - 7.1
    * - sf
-     - 0.45
-     - 1.02
-     - 3.02
-     - 1.08
-     - 5.7
+     - 1.19
+     - 0.66
+     - 1.80
+     - 0.57
+     - 0
+   * - fs
+     - 2.22
+     - 0.37
+     - 2.55
+     - 0.41
+     - 5.0
 
 The previous driver, whose pmos pair and output nmos had VWW across their gates in idle, rose in
 0.29 ns and fell in 0.12 ns at the slow corner, and turned off 0.76 ns after EN. The pull-down now
 has only VDD on its gates, so the fall is two to eight times slower. The timing generator waits for
-the replica word line, so the cycle absorbs it: the access bench meets its rows at tt, slow, fast
-and sf, with a refresh cycle of 16.7 ns at slow against 18 ns.
+the replica word line, so the cycle absorbs it: the access bench meets its rows at every corner,
+with a refresh cycle of 16.6 ns at slow against 18 ns.
 
-While the word line is high, the power-up devices draw 5.6 to 13.7 uA from VWW. In idle a driver
-draws 0.45 nA from VWW and 0.57 nA from VDD at tt, and 21 nA and 13 nA at fast.
+While the word line is high, the power-up devices draw 4.6 to 13.4 uA from VWW. In idle a driver
+draws 0.21 nA from VWW and 0.79 nA from VDD at tt, and 7.6 nA and 15 nA at fast.
 
 Stress in the column
 --------------------
@@ -145,35 +151,35 @@ as the write devices.
      - sf (3.6 V, 1.08 V, 0 C)
    * - static thick-oxide \|VGS\| (V)
      - 3.3
-     - 2.28
+     - 2.40
      - 2.52
    * - static thick-oxide \|VGD\| (V)
      - 3.3
-     - 2.28
+     - 2.40
      - 2.52
    * - static thick-oxide \|VDS\| (V)
      - 5.3 (breakdown)
-     - 2.76
-     - 3.10
+     - 2.78
+     - 3.11
    * - thin-oxide devices on thick-oxide nets, any pair, transient (V)
      - 1.65
-     - 1.60
-     - 1.31
+     - 1.48
+     - 1.27
    * - word line above VWW (mV)
      - 20
-     - 16.9
-     - 8.7
+     - 12.5
+     - 0
    * - write device \|VGS\| or \|VGD\|, transient (V)
      - stated below
-     - 3.62
      - 3.61
+     - 3.60
    * - driver gate, transient (V)
      - stated below
-     - 3.40
-     - 3.52
+     - 3.20
+     - 3.39
 
-The largest static |VGS| is that of the gate_up leg's select_n-gated cascode (XGF), whose gate is on
-VDD and whose source is at VWW in idle. After a long idle, leakage moves hold_top to its operating
+The largest static |VGS| and |VGD| are those of the pmos pair (XMP1, XMP2), whose gates are on
+hold_top and up_top and whose sources are at VWW. After a long idle, leakage moves hold_top to its operating
 point (1.17 V at fast, 1.07 V at sf), and the largest |VGS| or |VGD| of one driver there is 2.43 V
 (fast) and 2.53 V (sf), on XMP1, from a hand run of its operating point. The thin-oxide figure at
 fast is the input of the buffer behind the timing generator's replica word-line detector.
@@ -187,11 +193,10 @@ of each write. With one refresh of each row every 40 us this is a duty cycle of 
 host that writes the same row in every 20 ns access cycle raises it to about 0.12, so the ratio of
 writes to refreshes sets the stress.
 
-The driver adds two transient items of its own, both at the start of a write, before the nodes
-under the select_n-gated cascodes (XCP1, XGF) have fallen: up to 3.52 V on XGF and 3.35 V on XCP1 at
-sf, for about 0.2 ns. The timing generator's replica detector (XMLN, XMLP) and the replica row's gate
+The driver adds one transient item of its own, at the start of a write, before the node
+under the select_n-gated cascode (XCP1) has fallen: up to 3.39 V on XCP1 at sf, for about 0.2 ns. The timing generator's replica detector (XMLN, XMLP) and the replica row's gate
 load see VWW across their gates while the replica word line is high, as the cells' write devices do.
-While the word line is high, the off output nmos cascode and the gate_up leg's nmos cascode see up to
+While the word line is high, the off output nmos cascode and the hold side's nmos cascode see up to
 3.5 V of VDS, within the breakdown figure.
 
 Power-up
@@ -209,20 +214,20 @@ reverse order, and prints the highest word line over both runs.
      - VWW first (V)
      - VDD first (V)
    * - tt
-     - 0.255
-     - 0.146
+     - 0.195
+     - 0.173
    * - slow
-     - 0.233
-     - 0.176
+     - 0.219
+     - 0.214
    * - fast
-     - 0.296
-     - 0.090
+     - 0.151
+     - 0.105
    * - sf
-     - 0.284
-     - 0.170
+     - 0.226
+     - 0.199
    * - fs
-     - 0.232
-     - 0.100
+     - 0.144
+     - 0.117
 
 The limit is 0.3 V. While VWW ramps with VDD at 0 V the word line rises to about 0.2 V at fast,
 by leakage and coupling from VWW (not separated here), and the VDD ramp then lifts it by up to 0.1 V,
@@ -232,7 +237,7 @@ XKP, which conducts only in subthreshold below a threshold, sinks the leakage of
 pmos: an operating point of one driver at fast with VDD at 0 V and VWW at 3.6 V gives 0.29 V. A
 hand run of this bench at fast that starts from that operating point and then ramps VDD gives
 0.40 V, above the 0.3 V row. VDD must therefore come up
-first, or within a few microseconds of VWW. With VDD first the highest word line is 0.176 V.
+first, or within a few microseconds of VWW. With VDD first the highest word line is 0.214 V.
 
 VREF
 ----

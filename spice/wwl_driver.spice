@@ -10,26 +10,18 @@ XIP select select_n VDD VDD sg13_lv_pmos w=2u l=0.13u
 XIN select select_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * level shifter, up side: pulled down while the row is selected
-* Its cascode's gate follows select_n, so up_top falls to one threshold above VSS during a write and
-* XMP2 turns on hard. In idle the gate is at VDD and up_top at VWW.
+* up_top is also the output pmos gate. Its cascode's gate follows select_n, so up_top falls to one
+* threshold above VSS during a write and both XMP2 and XOP turn on hard. In idle it sits at VWW.
 XMN1 up_foot select VSS VSS sg13_lv_nmos w=4u l=0.13u $ sees at most VDD, held there by XCN1
-XCN1 up_mid VDD up_foot VSS sg13_hv_nmos w=10u l=0.6u $ gate on VDD keeps VWW off the core switch
-XCP1 up_mid select_n up_top up_top sg13_hv_pmos w=4u l=0.5u $ own well, no body effect on the low level
-XMP1 up_top hold_top VWW VWW sg13_hv_pmos w=1u l=0.5u $ weak so the pull-down leg wins at sf
+XCN1 up_mid VDD up_foot VSS sg13_hv_nmos w=6u l=0.6u $ narrow, up_mid is charged to VWW in every write
+XCP1 up_mid select_n up_top up_top sg13_hv_pmos w=2u l=0.5u $ own well, no body effect on the low level
+XMP1 up_top hold_top VWW VWW sg13_hv_pmos w=0.7u l=0.5u $ weak so the pull-down leg wins at sf; it sets how long XOP conducts at the fall
 
 * level shifter, hold side: pulled down in idle
 XMN2 hold_foot select_n VSS VSS sg13_lv_nmos w=4u l=0.13u
-XCN2 hold_mid VDD hold_foot VSS sg13_hv_nmos w=10u l=0.6u
-XCP2 hold_mid VDD hold_top hold_top sg13_hv_pmos w=6u l=0.5u $ gate on VDD, hold_top idles a threshold above VDD
-XMP2 hold_top up_top VWW VWW sg13_hv_pmos w=0.7u l=1u $ its gate sits near VSS in a write, so XCN2 must overpower it at sf
-
-* output pmos gate
-* A leg of its own, pulled down through a pmos whose gate follows select_n like XCP1. It has no
-* feedback into the latch, so the fight with XGR at the start of a write never holds the shifter.
-XGR gate_up hold_top VWW VWW sg13_hv_pmos w=2u l=0.5u $ narrow, it fights the leg until hold_top has risen
-XGF gate_mid select_n gate_up gate_up sg13_hv_pmos w=3u l=0.5u $ own well; narrow, less charge in the leg at the fall
-XGC gate_mid VDD gate_foot VSS sg13_hv_nmos w=8u l=0.6u $ still overpowers the 2 um XGR at sf, rise at slow 3.0 ns
-XGN gate_foot select VSS VSS sg13_lv_nmos w=3u l=0.13u $ core switch, stronger than the thick XGC above it
+XCN2 hold_mid VDD hold_foot VSS sg13_hv_nmos w=5u l=0.6u
+XCP2 hold_mid VDD hold_top hold_top sg13_hv_pmos w=3u l=0.5u $ gate on VDD, hold_top idles a threshold above VDD
+XMP2 hold_top up_top VWW VWW sg13_hv_pmos w=0.5u l=1u $ its gate sits near VSS in a write, so XCN2 must overpower it at sf
 
 * power-up bias
 * With VDD below its range neither leg can pull down and both cascodes of the up side conduct. These
@@ -39,11 +31,11 @@ XPU up_top VDD VWW VWW sg13_hv_pmos w=0.3u l=4u $ no current in idle, a few uA d
 XPB VSS VDD hold_top VWW sg13_hv_pmos w=0.3u l=4u $ leakage only in idle, a few uA during a write
 
 * output pull-up, cascoded so the off device never has VWW across its gate
-XOP pull gate_up VWW VWW sg13_hv_pmos w=3u l=0.5u $ narrow, it still conducts at the fall while XGR raises gate_up
-XOC WWL VDD pull pull sg13_hv_pmos w=6u l=0.5u $ own well, pull idles near VDD plus a threshold
+XOP pull up_top VWW VWW sg13_hv_pmos w=2u l=0.5u $ narrow, it conducts at the fall until XMP1 has raised up_top
+XOC WWL VDD pull pull sg13_hv_pmos w=4u l=0.5u ng=2 $ own well, pull idles near VDD plus a threshold
 
 * output pull-down, gates swing to VDD only
-XDC WWL VDD drop VSS sg13_hv_nmos w=40u l=0.6u $ 0.3 V of overdrive at sf sets the fall
+XDC WWL VDD drop VSS sg13_hv_nmos w=25u l=0.6u ng=4 $ fingered, its drain was 60 % of the word line's charge
 XDN drop select_n VSS VSS sg13_lv_nmos w=12u l=0.13u
 
 * word line held towards VSS while VDD is off

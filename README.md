@@ -125,7 +125,7 @@ benches' step control); no transient had to be run again.
 | Read access, RWL rise to valid Q, extracted column | at most 8 ns | 5.52 ns | slow | met |
 | Retention, worst of 30 samples | at least 50 us | 11.2 ms (75.1 ms at best) | fast | met |
 | Read margin 40 us after a write, worst of 30 | at least 80 mV | 157.8 mV at slow, 209.0 (fs), 209.6 (sf), 211.2 (tt), 233.0 (fast) | all five | met |
-| Retention plus refresh power | at most 4 uW | 3.97 uW (9.57 pJ a row, 0.14 uW idle) with the checkerboard stored, for a sleep refresh that follows the refresh of the neighbouring row, so that every column latch changes state | tt | met |
+| Retention plus refresh power | at most 4 uW | 3.42 uW (8.20 pJ a row, 0.13 uW idle) with the checkerboard stored, for a sleep refresh that follows the refresh of the neighbouring row, so that every column latch changes state | tt | met |
 | Model against transistor retention | within 20 % | 3.9 % at fast (model); at tt and 27 C the transistors give no figure (doc/notes on retention at 27 C) | tt, fast | open at tt |
 | Retention, typical at 85 C (stretch) | at least 1 ms | 89.3 ms | tt | met, gates nothing |
 | Logic testbench failures, checks, unknown outputs | 0, at least 1000, 0 | 0, 986084, 0 | Icarus | met |
@@ -138,7 +138,7 @@ The project's own rows:
 | Held-1 leakage of the cell | at most 10 pA | 433 fA at fast; at tt, slow and sf below the solver's resolution | met |
 | WBL release after WWL below 0.5 V | above 0 ns | 1.14 to 2.95 ns | met |
 | RWL_EN to SAE through the replica | at most 5 ns | 1.10 to 3.72 ns | met |
-| Refresh cycle, GO to DONE | at most 18 ns | 8.11 to 16.74 ns | met |
+| Refresh cycle, GO to DONE | at most 18 ns | 8.02 to 16.64 ns | met |
 | RWL droop with 16 read currents | at most 100 mV | 12.3 to 27.3 mV | met |
 | Reads 40 mV either side of each trip point | no wrong decision | 0 at slow and fs | met |
 | Read margin of nominal devices, sense-window search | at least 80 mV | 165.2 mV at slow, 224.9 mV at fs | met |

@@ -83,3 +83,5 @@ the fall, where XOP stays on until the latch has flipped back, and the word line
 which the 40 um XDC's drain is a large part. A turn-off of the output pull-up ahead of the
 pull-down needs a node that rises early at the fall, and in this shifter every node driven from VWW
 rises only through a weak pmos once the latch has flipped.
+
+The note on crossover in the word-line driver removes the gate_up leg and takes up the fall.
