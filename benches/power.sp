@@ -1,4 +1,4 @@
-HILGEM retention power: a sleep refresh of a checkerboard row after its neighbour's, whole macro with the synthesised logic
+HILGEM retention power: a sleep refresh of a checkerboard row after its neighbour's, whole macro as drawn with the synthesised logic
 .param vdd=1.2 vww=3.3
 
 * supplies ramp up from zero, so the operating point is the trivial one at power-off; the word-line
@@ -41,7 +41,6 @@ rgrid2 grid2 0 1g
 
 .include checkerboard_ic.spice
 .include ../spice/gc_column.spice
-.include ../spice/gc_column_est.spice
 .include ../spice/timing_gen.spice
 .include ../build/synth/hilgem_ctrl.spice
 
@@ -52,9 +51,9 @@ rgrid2 grid2 0 1g
 save VDD_LOGIC VWW_WWL i(vdd_logic) i(vdd_buffers) i(vdd_timing) i(vdd_wwl) i(vdd_rwl) i(vdd_columns)
 + i(vww_timing) i(vww_wwl) go done sae xcol1.rbl xcol2.rbl
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ xcol0.xc2_sn xcol1.xc2.sn xcol2.xc2.sn xcol3.xc2.sn xcol4.xc2.sn xcol5.xc2.sn xcol6.xc2.sn
-+ xcol7.xc2.sn xcol8.xc2.sn xcol9.xc2.sn xcol10.xc2.sn xcol11.xc2.sn xcol12.xc2.sn xcol13.xc2.sn
-+ xcol14.xc2.sn xcol15.xc2.sn
++ xcol0.xc2_sn xcol1.xc2_sn xcol2.xc2_sn xcol3.xc2_sn xcol4.xc2_sn xcol5.xc2_sn xcol6.xc2_sn
++ xcol7.xc2_sn xcol8.xc2_sn xcol9.xc2_sn xcol10.xc2_sn xcol11.xc2_sn xcol12.xc2_sn xcol13.xc2_sn
++ xcol14.xc2_sn xcol15.xc2_sn
 + xcol0.zero xcol1.zero xcol2.zero xcol3.zero xcol4.zero xcol5.zero xcol6.zero xcol7.zero
 + xcol8.zero xcol9.zero xcol10.zero xcol11.zero xcol12.zero xcol13.zero xcol14.zero xcol15.zero
 tran 20p 9u 0 50n
@@ -131,15 +130,14 @@ echo "first_row = $&first_row"
 echo "refreshed_row = $&refreshed"
 echo "rows_written = $&written"
 
-* row 2 holds the checkerboard before and after its refresh: odd columns a 1, even a 0. Column 0
-* is the drawn one, whose extracted netlist names its storage nodes otherwise.
+* row 2 holds the checkerboard before and after its refresh: odd columns a 1, even a 0
 let held = 0
-foreach node xcol1.xc2.sn xcol3.xc2.sn xcol5.xc2.sn xcol7.xc2.sn xcol9.xc2.sn xcol11.xc2.sn xcol13.xc2.sn xcol15.xc2.sn
+foreach node xcol1.xc2_sn xcol3.xc2_sn xcol5.xc2_sn xcol7.xc2_sn xcol9.xc2_sn xcol11.xc2_sn xcol13.xc2_sn xcol15.xc2_sn
   meas tran before find v($node) at=$&start
   meas tran after find v($node) at=$&quiet
   let held = held + (before gt 0.5*supply) + (after gt 0.5*supply)
 end
-foreach node xcol0.xc2_sn xcol2.xc2.sn xcol4.xc2.sn xcol6.xc2.sn xcol8.xc2.sn xcol10.xc2.sn xcol12.xc2.sn xcol14.xc2.sn
+foreach node xcol0.xc2_sn xcol2.xc2_sn xcol4.xc2_sn xcol6.xc2_sn xcol8.xc2_sn xcol10.xc2_sn xcol12.xc2_sn xcol14.xc2_sn
   meas tran before find v($node) at=$&start
   meas tran after find v($node) at=$&quiet
   let held = held + (before lt 0.2) + (after lt 0.2)

@@ -20,6 +20,17 @@ def column(name="gc_column", wires=False):
         lines += ["", "* bitline wires, 16 cells at 4 um pitch",
                   "XWRBL RBL VSS cparasitic c=10f",
                   "XWWBL WBL VSS cparasitic c=10f"]
+        # each load is the net's whole wire capacitance in the extracted gc_column, its couplings
+        # taken to VSS; the inner nodes of the sense amplifier and write driver carry 1 to 17 fF
+        # more as drawn, which no load at this level can reach
+        lines += ["", "* periphery wires",
+                  "XWQ Q VSS cparasitic c=29f",
+                  "XWDATA D VSS cparasitic c=18f",
+                  "XWZERO ZERO VSS cparasitic c=13f",
+                  "XWSAE SAE VSS cparasitic c=9f",
+                  "XWWB WB VSS cparasitic c=6f",
+                  "XWWEN WEN VSS cparasitic c=5f",
+                  "XWPRE PRE VSS cparasitic c=1f"]
     lines += ["", "* predischarge, 30 fF from 0.7 V in under 1 ns",
               "XMPRE RBL PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1",
               "", "* sense amplifier output q is a stored 0, qb the stored bit, which a refresh writes back",
@@ -31,7 +42,7 @@ def column(name="gc_column", wires=False):
     return lines
 
 
-def core_body():
+def core_body(all_drawn=False):
     lines = ["XTG GO RD WR PRE RWL_EN SAE WWL_EN WEN DONE VDD VWW VSS timing_gen", "", "* row drivers"]
     for row in ROWS:
         lines += [f"XWWL{row} ROW{row} WWL_EN WWL{row} VDD VWW VSS wwl_driver",
@@ -41,9 +52,12 @@ def core_body():
         lines += [f"XWW{row} WWL{row} VSS cparasitic c=8f", f"XWR{row} RWL{row} VSS cparasitic c=8f"]
     lines += ["", "* control wires across 16 columns"]
     lines += [f"XW{net} {net} VSS cparasitic c=12f" for net in ("PRE", "SAE", "WEN", "WB", "WWL_EN", "RWL_EN")]
-    lines += ["", "* column 0 is the drawn one, the others schematic with estimated bitline wires"]
+    if all_drawn:
+        lines += ["", "* columns, every one drawn"]
+    else:
+        lines += ["", "* column 0 is the drawn one, the others schematic with estimated wires"]
     for index in COLUMNS:
-        cell = "gc_column" if index == 0 else "gc_column_est"
+        cell = "gc_column" if index == 0 or all_drawn else "gc_column_est"
         lines.append(f"XCOL{index} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN WB DC{index} QC{index} VREF VDD VSS {cell}")
     return lines
 
@@ -77,7 +91,7 @@ SUPPLY_GROUPS = (("XCTRL", "LOGIC"), ("XB", "BUFFERS"), ("XTG", "TIMING"), ("XWW
 def flat_macro():
     lines = [HEAD.replace("; edit", ", the macro without its two levels of hierarchy for the power bench, "
                           "each group of blocks on supplies of its own; address and data are tied low; edit")]
-    for line in top_body(core_body(), inputs=" ".join(["VSS"] * 20)):
+    for line in top_body(core_body(all_drawn=True), inputs=" ".join(["VSS"] * 20)):
         fields = line.split()
         group = next((name for prefix, name in SUPPLY_GROUPS if fields and fields[0].startswith(prefix)), None)
         if group:
@@ -90,12 +104,12 @@ def flat_macro():
 def checkerboard():
     # set 0.1 V under the levels that a write leaves at tt (1.10 V and -0.12 V), because the supply
     # ramp lifts every storage node by about that much through the read device's gate-to-well
-    # capacitance
+    # capacitance; the names are those of the extracted column
     lines = [HEAD.replace("; edit", ", initial checkerboard for the power bench; edit")]
     for index in COLUMNS:
         for row in ROWS:
             level = "{vdd-0.2}" if (row + index) % 2 else "-0.2"
-            lines.append(f".ic v(xcol{index}.xc{row}.sn)={level}")
+            lines.append(f".ic v(xcol{index}.xc{row}_sn)={level}")
     return lines
 
 
