@@ -1,4 +1,4 @@
-HILGEM retention power: a sleep refresh of a checkerboard row after its neighbour's, whole macro as drawn with the synthesised logic
+HILGEM retention power: a sleep refresh of a checkerboard row after its neighbour's, whole macro with every column drawn and the synthesised logic
 .param vdd=1.2 vww=3.3
 
 * supplies ramp up from zero, so the operating point is the trivial one at power-off; the word-line

@@ -20,10 +20,9 @@ def column(name="gc_column", wires=False):
         lines += ["", "* bitline wires, 16 cells at 4 um pitch",
                   "XWRBL RBL VSS cparasitic c=10f",
                   "XWWBL WBL VSS cparasitic c=10f"]
-        # each load is the net's whole wire capacitance in the extracted gc_column, its couplings
-        # taken to VSS; the inner nodes of the sense amplifier and write driver carry 1 to 17 fF
-        # more as drawn, which no load at this level can reach
-        lines += ["", "* periphery wires",
+        # the inner nodes of the sense amplifier and write driver carry 1 to 17 fF more as drawn,
+        # which no load at this level can reach
+        lines += ["", "* periphery wires, each net's total in the extracted gc_column with its couplings to VSS",
                   "XWQ Q VSS cparasitic c=29f",
                   "XWDATA D VSS cparasitic c=18f",
                   "XWZERO ZERO VSS cparasitic c=13f",
@@ -47,11 +46,14 @@ def core_body(all_drawn=False):
     for row in ROWS:
         lines += [f"XWWL{row} ROW{row} WWL_EN WWL{row} VDD VWW VSS wwl_driver",
                   f"XRWL{row} ROW{row} RWL_EN RWL{row} VDD VSS rwl_driver"]
-    lines += ["", "* row wires across 16 columns"]
-    for row in ROWS:
-        lines += [f"XWW{row} WWL{row} VSS cparasitic c=8f", f"XWR{row} RWL{row} VSS cparasitic c=8f"]
-    lines += ["", "* control wires across 16 columns"]
-    lines += [f"XW{net} {net} VSS cparasitic c=12f" for net in ("PRE", "SAE", "WEN", "WB", "WWL_EN", "RWL_EN")]
+    # the drawn columns carry the row wires and the column control rails in their extraction
+    if not all_drawn:
+        lines += ["", "* row wires across 16 columns"]
+        for row in ROWS:
+            lines += [f"XWW{row} WWL{row} VSS cparasitic c=8f", f"XWR{row} RWL{row} VSS cparasitic c=8f"]
+    lines += ["", "* control wires across 16 columns" if not all_drawn else "* enable wires along the row drivers"]
+    across = () if all_drawn else ("PRE", "SAE", "WEN", "WB")
+    lines += [f"XW{net} {net} VSS cparasitic c=12f" for net in across + ("WWL_EN", "RWL_EN")]
     if all_drawn:
         lines += ["", "* columns, every one drawn"]
     else:
