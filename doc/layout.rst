@@ -37,9 +37,10 @@ Floorplan
    * - Metal2
      - RBL and WBL along the column, one line a periphery net (its slot)
    * - Metal3
-     - WWL and RWL across each cell, the periphery's PRE, WEN, WB, SAE, VREF and supply rails, Q's jogs
+     - WWL and RWL across each cell, the periphery's PRE, WEN, WB, SAE, VREF and supply rails, the
+       jogs of Q and WB onto Metal4
    * - Metal4
-     - VDD along the array, a VSS spine through the periphery
+     - VDD along the array, a VSS spine through the periphery, the risers of Q and WB
    * - Metal5
      - MIM bottom plates on VSS, continuous along the array and over the periphery
    * - TopMetal1
@@ -64,6 +65,13 @@ its width along it, source contacts below the gate and drain contacts above. The
 apart, and the gate is placed 0.295 to 0.11 um further from the contacts than the minimum for short
 gates, so that a source or drain strip can pass under the gate's contact pad of its own row.
 
+The rows are ordered to keep the nets that switch in every read short. In the lower NMOS band the
+NOR latch's devices are placed at the bottom, next to Q's pin, the latch pair above them, then
+the reset devices (XRP, XRN, XRDP, XRDN) and at the top the enable buffer's NMOS, right below the
+enable buffer's PMOS, which is the lowest row of the NWell band. The NOR latch's PMOS devices follow
+it, then the latch, clock-switch and input pairs, and the write driver's PMOS devices at the top.
+SAE, sae_b and the drain lines then run only between the rows they connect.
+
 Every periphery net has a Metal2 slot, a fixed x position that it keeps over its whole y range, and
 nets that never overlap in y share a slot. A gate is contacted on its net's slot beside the finger,
 and source and drain strips run along the row on Metal1 to their nets' slots. RBL and WBL run
@@ -74,13 +82,30 @@ at the bottom edge on Metal2.
 The latch lines are placed drain_p, out_p, out_n, drain_n, with Q and ZERO outside the two drain
 lines and sae_b beyond ZERO, so that both halves of the latch see the same coupling to their
 neighbours (see the note on latch nodes pulled by neighbouring lines). Q also feeds the write
-driver's data gate at the top of the periphery. Above the NOR latch it moves to the slot of the
-latch stacks, away from both drain lines, and above the input pair it rises on drain_n's slot, with
-Metal3 jogs between the slots. ZERO's line runs on past its last contact until it lies beside
-drain_n as far as Q lies beside drain_p, and the script computes that length. Q then couples
-5.06 fF into drain_p and ZERO 5.02 fF into drain_n. The latch is sensitive to this balance: each fF
-by which Q's coupling exceeded ZERO's cost a stored 1 about 50 mV of its nominal margin at tt,
-because a latch that holds a 0 loads drain_p alone through Q.
+driver's data gates at the top of the periphery. From its last contact at the NOR latch it jogs on
+Metal3 to a Metal4 riser above ZERO's slot, which runs beside no other line, and Metal3 jogs take
+it down again to the gate contacts of XGPB and XGNB. WB reaches XGPW's gate from its rail on a
+Metal4 line of its own, so that it does not run beside WEN. ZERO's line runs on past its last
+contact until it lies beside drain_n as far as Q lies beside drain_p, and the script computes that
+length. The latch is sensitive to this balance: each fF by which Q's coupling into drain_p exceeded
+ZERO's into drain_n cost a stored 1 about 50 mV of its nominal margin at tt, because a latch that
+holds a 0 loads drain_p alone through Q.
+
+The nets and devices that are matched:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Matched
+     - How
+   * - XIP and XIN, XSP and XSN, XLPP and XLPN, XLNP and XLNN
+     - two fingers a side, A B B A between dummies (below)
+   * - XRDP and XRDN, XRP and XRN
+     - neighbouring rows, same size and x position
+   * - drain_p and drain_n, out_p and out_n
+     - each latch node between its own drain line and the other node, on neighbouring slots
+   * - Q beside drain_p and ZERO beside drain_n
+     - equal run, set by the script (extracted 2.30 and 2.25 fF)
 
 The VREF MIM (4.4 by 28.4 um) lies above the upper bands, 0.6 um from the neighbouring column's
 MIM (MIM.b). Its Metal5 plate overhangs each column edge by 0.3 um to give the 0.6 um enclosure
@@ -218,14 +243,14 @@ From ``signoff run signoff/gc_column.toml`` (capacitance-only extraction):
    * - LVS
      - match on gc_column and gc_cell
    * - Extraction
-     - 205.7 fF of wiring in gc_column (RBL 15.6 fF, latch nodes 15.6 and 15.8 fF, of which 6.7 fF
-       between them, Q 29.0 fF), 4.5 fF in gc_cell
+     - 181.1 fF of wiring in gc_column (RBL 15.7 fF, latch nodes 15.7 and 15.1 fF, of which 7.6 fF
+       between them, Q 13.4 fF, ZERO 9.5 fF, sae_b 11.1 fF), 4.5 fF in gc_cell
    * - Own check (LU.b, wide-line spacing)
      - pass on gc_column, gc_cell and two abutted columns
    * - Planted fault (tie implant removed)
      - caught by the own check
    * - Read access at slow, extracted column and extracted row cells
-     - 5.40 ns (at most 8 ns)
+     - 5.19 ns (at most 8 ns)
    * - Verdict
      - SIGNOFF PASS
 
@@ -239,6 +264,5 @@ timing generator and word-line drivers stay schematic, are not listed in ``gc_co
 are included by the deck itself.
 
 The same testbench in the macro's models configuration (``signoff sim signoff/hilgem.toml access
---corner slow``), where every gain cell is the extracted gc_cell, gives 5.52 ns of read access and a
-refresh cycle of 16.74 ns, within the 18 ns of the macro's own row (sign-off run of the macro's
-configuration, see README).
+--corner slow``), where every gain cell is the extracted gc_cell, gives 5.31 ns of read access and a
+refresh cycle of 16.60 ns, within the 18 ns of the macro's own row.

@@ -332,38 +332,44 @@ def draw_array(canvas, x0, y0, cell, rows, rename):
 PITCH = 5.0
 SHARED = ('PRE', 'SAE', 'WEN', 'WB', 'VREF', 'VDD', 'VSS')
 
-# metal2 slot of every periphery net; nets that share a slot never overlap in y. Each latch node has its
-# own leg's drain line on one side and the other latch node on the other, so that the coupling between
-# neighbouring lines is the same for both halves, and sae_b is kept away from both drain lines.
+# metal2 slot of every periphery net, and x of the metal4 risers; nets that share a slot never overlap
+# in y. Each latch node has its own leg's drain line on one side and the other latch node on the other,
+# so that the coupling between neighbouring lines is the same for both halves, and sae_b is kept away
+# from both drain lines.
 SLOT = {
-    'PRE': 0.39, 'VREF': 0.39, 'SAE': 0.39, 'XWD.back': 0.39,
+    'PRE': 0.39, 'VREF': 0.39, 'SAE': 0.39, 'XWD.back': 0.39, 'WB:riser': 0.39,
     'RBL': 0.80, 'Q': 0.80,
     'XWD.stack': 1.21, 'XSA.drain_p': 1.21,
     'WEN': 1.62, 'XSA.source_p': 1.62, 'XSA.out_p': 1.62,
-    'XSA.source_n': 2.03, 'XSA.out_n': 2.03, 'WB': 2.03,
-    'XSA.drain_n': 2.44, 'Q:riser': 2.44,
-    'ZERO': 2.85, 'XWD.pull_up': 2.85,
+    'XSA.source_n': 2.03, 'XSA.out_n': 2.03, 'WB': 2.03, 'WB:gate_p': 2.03,
+    'XSA.drain_n': 2.44, 'Q:gate_p': 2.44, 'Q:gate_n': 2.44,
+    'ZERO': 2.85, 'XWD.pull_up': 2.85, 'Q:riser': 2.85,
     'WBL': 3.01,
     'XSA.sae_b': 3.26,
-    'XWD.data_n': 3.67, 'XSA.q_stack': 3.67, 'XSA.qb_stack': 3.67, 'Q:middle': 3.67,
+    'XWD.data_n': 3.67, 'XSA.q_stack': 3.67, 'XSA.qb_stack': 3.67,
     'VDD': 4.08, 'VSS': 4.08,
     'D': 4.49,
 }
 
-# Q leaves the latch beside drain_p, as ZERO does beside drain_n, and rises to the write driver's data
-# gate on drain_n's slot above the input pair. Between the two it keeps to the nor latch stacks' slot,
-# away from both drain lines.
-RISER = {'Q': ('XGPB', 'XGNB')}
+# Matched nets: drain_p and drain_n, out_p and out_n, and Q's run beside drain_p against ZERO's beside
+# drain_n (balance_outputs). Matched devices: the pairs in rules.json, and XRDP with XRDN and XRP with
+# XRN in neighbouring rows at the same x.
+# Q and WB reach the write driver's gates on metal4 (NET:riser), jogging on metal3 to the gate slots
+# named here. Q switches in every refresh that changes the bit, so its riser runs above the part of
+# ZERO's slot that ZERO leaves free, beside no line.
+RISER = {'Q': {'XGPB': 'Q:gate_p', 'XGNB': 'Q:gate_n'}, 'WB': {'XGPW': 'WB:gate_p'}}
 
-# bands from the array down; each entry is a device or a matched pair, with the left edge of its activ
+# bands from the array down; each entry is a device or a matched pair, with the left edge of its activ.
+# The enable buffer's halves sit in the rows on either side of the lower band's top edge, with the reset
+# devices below, so that SAE, sae_b and the drain lines, which switch on every read, stay short.
 FLOORPLAN = [
     ('n', [('XMPRE', 0.61), ('XGN2', 1.84), ('XGNW', 2.25), ('XGNB', 2.66), ('XGN1', 3.77), ('XON', 2.45)]),
     ('p', [('XOP', 1.45), ('XGP2', 1.84), ('XGPW', 2.25), ('XGPB', 2.66), ('XGP1', 3.77), (('XIP', 'XIN'), 1.02),
            (('XSP', 'XSN'), 0.61),
-           (('XLPP', 'XLPN'), 2.25), ('XBP', 0.61), ('XQP1', 1.84), ('XQP2', 1.02), ('XQBP1', 2.25),
-           ('XQBP2', 1.63)]),
-    ('n', [(('XLNP', 'XLNN'), 2.25), ('XRP', 2.74), ('XRN', 2.74), ('XQN1', 1.84), ('XQBN1', 2.25),
-           ('XRDP', 2.74), ('XRDN', 2.74), ('XQN2', 1.02), ('XQBN2', 1.93), ('XBN', 0.61)]),
+           (('XLPP', 'XLPN'), 2.25), ('XQP1', 1.84), ('XQP2', 1.02), ('XQBP1', 2.25), ('XQBP2', 1.63),
+           ('XBP', 0.61)]),
+    ('n', [('XBN', 0.61), ('XRDN', 2.74), ('XRDP', 2.74), ('XRN', 2.74), ('XRP', 2.74), (('XLNP', 'XLNN'), 2.25),
+           ('XQBN1', 2.25), ('XQN1', 1.84), ('XQBN2', 1.93), ('XQN2', 1.02)]),
 ]
 
 # metal3 rails of the control nets, each at the gate row named
@@ -455,7 +461,7 @@ def draw_finger(canvas, finger, x0, ya, rename):
     tag = f'{finger["name"]}@{xa:.3f},{ya:.3f}'
     canvas.box('Activ', xa, ya, xa + w, ya + height, tag)
     def track(net):
-        return f'{net}:riser' if finger['name'] in RISER.get(net, ()) else net
+        return RISER.get(net, {}).get(finger['name'], net)
 
     gate = rename(finger['g'])
     xg = x0 + SLOT[track(finger['g'])]
@@ -634,6 +640,28 @@ def balance_outputs(points):
     return top
 
 
+def draw_risers(canvas, x0, points, gate_y, rename):
+    # a riser starts at its net's rail, or else at the net's highest contact on its slot
+    for net, gates in RISER.items():
+        x = x0 + SLOT[f'{net}:riser']
+        ends = [(key, gate_y[device]) for device, key in gates.items()]
+        if net in RAILS:
+            ys = [gate_y[RAILS[net]]]
+            canvas.cut('Via3', x, ys[0], rename(net))
+        else:
+            ys = []
+            ends.append((net, max(y for key, y in points if key == net)))
+        for key, y in ends:
+            low, high = sorted((SLOT[key], SLOT[f'{net}:riser']))
+            end = max(0.145, (0.72 - high + low) / 2)
+            canvas.box('Metal3', x0 + low - end, y - 0.1, x0 + high + end, y + 0.1, rename(net))
+            canvas.cut('Via2', x0 + SLOT[key], y, rename(net))
+            canvas.cut('Via3', x, y, rename(net))
+            points.append((key, y))
+            ys.append(y)
+        canvas.box('Metal4', x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145, rename(net))
+
+
 def draw_column(canvas, subckts, rules, cell, rows, x0=0.0, suffix=''):
     def rename(net):
         net = net.split(':')[0]
@@ -647,15 +675,7 @@ def draw_column(canvas, subckts, rules, cell, rows, x0=0.0, suffix=''):
     vref_strip = draw_decap(canvas, decap, x0, y_array)
     points.append(('VREF', vref_strip))
     gate_y = periphery['gate_y']
-    stack_top = max(y for net, y in points if net == 'XSA.q_stack')
-    jogs = ((('Q', 'Q:middle'), stack_top + 0.5), (('Q:middle', 'Q:riser'), (gate_y['XSN'] + gate_y['XIP']) / 2))
-    for keys, jog in jogs:
-        low, high = sorted(SLOT[key] for key in keys)
-        end = max(0.145, (0.72 - high + low) / 2)
-        canvas.box('Metal3', x0 + low - end, jog - 0.1, x0 + high + end, jog + 0.1, rename('Q'))
-        for key in keys:
-            canvas.cut('Via2', x0 + SLOT[key], jog, rename('Q'))
-            points.append((key, jog))
+    draw_risers(canvas, x0, points, gate_y, rename)
     points.append(('ZERO', balance_outputs(points)))
     draw_tracks(canvas, x0, points, rename)
 
@@ -664,7 +684,7 @@ def draw_column(canvas, subckts, rules, cell, rows, x0=0.0, suffix=''):
     vdd_y = max(periphery['rails']['VDD'])
     canvas.box('Metal4', vdd_x - 0.1, vdd_y - 0.145, vdd_x + 0.1, y_array, 'VDD')
     canvas.cut('Via3', vdd_x, vdd_y, 'VDD')
-    vss_x = x0 + 3.0
+    vss_x = x0 + SLOT['VSS']
     vss = periphery['rails']['VSS']
     canvas.box('Metal4', vss_x - 0.1, min(vss) - 0.145, vss_x + 0.1, max(vss) + 0.145, 'VSS')
     for y in vss:
