@@ -55,10 +55,10 @@ XOEP VDD WWL_EN VDD VDD sg13_lv_pmos w=14u l=0.13u ng=14
 XOEN VSS WWL_EN VSS VSS sg13_lv_nmos w=14u l=0.13u ng=14
 
 * the 15 columns' own taps of the control rails, from the extraction of gc_column
-XOWSAE SAE VSS cparasitic c=135f
-XOWWEN WEN VSS cparasitic c=74f
-XOWWB WB VSS cparasitic c=84f
-XOWPRE PRE VSS cparasitic c=15f
+XOWSAE SAE VSS cparasitic c=30f
+XOWWEN WEN VSS cparasitic c=53f
+XOWWB WB VSS cparasitic c=48f
+XOWPRE PRE VSS cparasitic c=17f
 * wires across 16 columns, as in the macro
 XWWW0 WWL0 VSS cparasitic c=8f
 XWRW0 RWL0 VSS cparasitic c=8f

@@ -23,12 +23,12 @@ def column(name="gc_column", wires=False):
         # the inner nodes of the sense amplifier and write driver carry 1 to 17 fF more as drawn,
         # which no load at this level can reach
         lines += ["", "* periphery wires, each net's total in the extracted gc_column with its couplings to VSS",
-                  "XWQ Q VSS cparasitic c=29f",
+                  "XWQ Q VSS cparasitic c=13f",
                   "XWDATA D VSS cparasitic c=18f",
-                  "XWZERO ZERO VSS cparasitic c=13f",
-                  "XWSAE SAE VSS cparasitic c=9f",
-                  "XWWB WB VSS cparasitic c=6f",
-                  "XWWEN WEN VSS cparasitic c=5f",
+                  "XWZERO ZERO VSS cparasitic c=9f",
+                  "XWSAE SAE VSS cparasitic c=2f",
+                  "XWWB WB VSS cparasitic c=3f",
+                  "XWWEN WEN VSS cparasitic c=4f",
                   "XWPRE PRE VSS cparasitic c=1f"]
     lines += ["", "* predischarge, 30 fF from 0.7 V in under 1 ns",
               "XMPRE RBL PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1",
