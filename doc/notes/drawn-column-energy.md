@@ -1,9 +1,10 @@
 # Refresh energy of the drawn columns
 
 With all sixteen columns of the power bench simulated as the extracted gc_column, a sleep refresh
-of a checkerboard row after its neighbour's takes 11.35 pJ, and retention power comes to 4.68 uW
+of a checkerboard row after its neighbour's took 11.35 pJ, and retention power came to 4.68 uW
 against 4 uW at tt (run power_drawn). With column 0 drawn and fifteen schematic columns it took
-9.57 pJ and 3.97 uW. The row fails by 1.70 pJ a row at the present idle power of 0.14 uW.
+9.57 pJ and 3.97 uW. The row failed by 1.70 pJ a row at an idle power of 0.14 uW. Two changes, in
+the word-line driver and in the column's layout, bring it to 9.12 pJ and 3.79 uW (Attempts).
 
 ## Cause
 
@@ -81,44 +82,43 @@ against 709 mV in the drawn column.
 
 ## Attempts
 
+Each attempt adds to the one before.
+
 | Attempt | Change | Refresh (pJ) | Retention power (uW) | Run |
 |---|---|---|---|---|
 | | released, every column drawn | 11.35 | 4.68 | power_drawn |
 | 1 | word-line driver without the gate_up leg (note on crossover in the word-line driver) | 10.04 | 4.15 | power_a1 |
 | | bench: no estimated row and rail wires beside the drawn columns | 9.89 | 4.09 | power_a1b |
+| 2 | shorter periphery lines in the column, Q's riser and WB on Metal4 (note on Q's route to the write driver) | 9.12 | 3.79 | power_a2 |
 
 Refresh energy by block, every column drawn, tt (pJ):
 
-| Block | Released (power_drawn) | Attempt 1 (power_a1) |
-|---|---|---|
-| logic | 0.78 | 0.83 |
-| buffers into the core | 0.14 | 0.14 |
-| timing generator with replicas | 3.57 | 3.13 |
-| word-line drivers | 2.82 | 1.90 |
-| read word-line drivers | 0.56 | 0.56 |
-| columns | 3.48 | 3.47 |
-| from VWW, included above | 4.02 | 2.63 |
-| idle (uW) | 0.142 | 0.135 |
+| Block | Released (power_drawn) | Attempt 1 (power_a1) | Attempt 2 (power_a2) |
+|---|---|---|---|
+| logic | 0.78 | 0.83 | 0.84 |
+| buffers into the core | 0.14 | 0.14 | 0.14 |
+| timing generator with replicas | 3.57 | 3.13 | 2.87 |
+| word-line drivers | 2.82 | 1.90 | 1.83 |
+| read word-line drivers | 0.56 | 0.56 | 0.54 |
+| columns | 3.48 | 3.47 | 2.90 |
+| from VWW, included above | 4.02 | 2.63 | 2.56 |
+| idle (uW) | 0.142 | 0.135 | 0.135 |
 
 The logic rose by 0.05 pJ because the read-data register moved to CLK (note on host reads through
 the synthesised logic), which changed the synthesised netlist. The bench no longer adds the core's
 estimated row wires (8 fF each) and column control rails (12 fF on PRE, SAE, WEN and WB) to a macro
 whose columns are all drawn, since the extraction of each column carries its share of them. That
 took 0.15 pJ off the same circuit. The column rig, which stands in for fifteen columns in the column
-benches, now carries their extracted taps of SAE, WEN, WB and PRE as well (135, 74, 84 and 15 fF).
-At slow the access bench then gives read access 5.73 ns, sense timing 3.87 ns and refresh cycle
-16.90 ns (run access_rig, extracted column).
+benches, carries their extracted taps of SAE, WEN, WB and PRE, and gc_column_est the column-level
+wire loads of the column as now drawn (Q 13 fF, D 18 fF, ZERO 9 fF, SAE 2 fF, WB 3 fF, WEN 4 fF,
+PRE 1 fF).
 
-## Open
+Other data, the deck of run power_a2 run again in plain ngspice for three more REFCLK periods
+(runs pw_ext and pw_solid), each row refreshed after its neighbour:
 
-Cuts that the drawn column allows, each estimated from the table above:
+| Stored data | Row 2 | Row 3 | Row 4 | Row 5 |
+|---|---|---|---|---|
+| checkerboard (uW) | 3.79 | 3.83 | 3.76 | 3.78 |
+| even rows all 0, odd rows all 1 (uW) | 3.74 | 3.86 | 3.72 | 3.81 |
 
-| Change | Saving (pJ a row) |
-|---|---|
-| Q taken to the write driver's data gate over a short route, and ZERO's balancing run shortened with it | 0.4 to 0.5, with SAE's coupling to Q |
-| sense-amplifier lines halved in length (fewer rows, or the latch's halves placed beside each other) | about 0.65 |
-| wider spacing between the latch lines, which couple 5 to 7 fF to each neighbour | 0.2 to 0.3 |
-| enable buffer of the sense amplifier halved (4 and 2 um now) | about 0.05 |
-
-The savings overlap. Any change to Q, ZERO or the drain lines must keep the latch's coupling
-balance (note on Q's route to the write driver).
+A row of ones after a row of zeros is the dearest, because every write bitline is charged.
