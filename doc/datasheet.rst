@@ -151,9 +151,9 @@ Characteristics
 
 Every figure is from the sign-off run of commit 261dd6d on a clean clone, where every run finished
 and every row was met except the model's agreement at tt and 27 C (see Retention and read errors).
-The power row is met by 0.03 uW on a macro whose fifteen schematic columns carry estimated bitline
-wires but none of their periphery's lines; column 0 as drawn draws 57 to 69 fC more in a refresh,
-so fifteen drawn columns would add about 0.4 to 0.5 uW (open on signoff/pending).
+The power row is measured with all sixteen columns as drawn and extracted, and a row of ones
+refreshed after a row of zeros, the dearest data measured, takes 3.86 uW (note on the refresh
+energy of the drawn columns).
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,13 @@ so fifteen drawn columns would add about 0.4 to 0.5 uW (open on signoff/pending)
    * - Checkerboard and inverse, 512 bits
      - 512 at every corner
      - all five
-     - macro, column 0 extracted
+     - macro, column 0 extracted, control logic as RTL
      - function
+   * - Host writes and reads through the synthesised logic, 32 bits
+     - 32 at every corner
+     - all five
+     - macro, column 0 extracted, synthesised logic
+     - host
    * - Read access, RWL to valid Q, at most 8 ns
      - 5.52 ns
      - slow
@@ -184,10 +189,10 @@ so fifteen drawn columns would add about 0.4 to 0.5 uW (open on signoff/pending)
      - extracted column
      - margin
    * - Retention power, at most 4 uW
-     - 3.42 uW with the checkerboard stored, for a sleep refresh that follows the refresh of the
+     - 3.79 uW with the checkerboard stored, for a sleep refresh that follows the refresh of the
        neighbouring row (every column latch changes state)
      - tt
-     - macro, column 0 extracted
+     - macro, every column extracted, synthesised logic
      - power
    * - Model against transistors, within 20 %
      - 3.9 %; no transistor figure at tt and 27 C

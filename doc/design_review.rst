@@ -3,7 +3,7 @@ HILGEM design review
 
 The plan was reviewed before design by reviewers who had no part in it, and a second review of the
 plan added the cases C1 to C4. The first landing was then read and simulated (R10 to R20), and P1
-was found later in the power bench. Each line gives the failing case, its severity, the fix and the
+and P2 were found later in the power bench. Each line gives the failing case, its severity, the fix and the
 test or run that covers it. A fix that is not built yet is marked so, and its row stands in
 signoff/pending.
 
@@ -203,26 +203,28 @@ signoff/pending.
      - Refresh energy 9.1 pJ a row, more than twice what a refresh needs.
      - 7 % margin on the 4 uW row
      - The power bench drives each group of blocks from a supply of its own and prints the refresh
-       energy of each; they add up to the total. The cascoded word-line driver of R12 raised the
-       refresh to 15.6 pJ. Its gate_up pull-up (XGR) is now 2 um and its output pull-up 3 um, and
-       the replica word line is a quarter of a row behind a driver whose output stage is scaled to
-       match (wwl_replica). That refresh took 10.9 pJ (run p1). The gate_up leg of both drivers is
-       now narrowed as well (XGC 8 um, XGF and XGN 3 um), the read-data flops see no clock in a
-       sleep refresh, one inverter serves all falling-edge REFCLK flops, and each column writes back its
-       own latch (P1). A sleep refresh of a checkerboard row after its neighbour's takes 9.57 pJ
-       (logic 0.78, buffers 0.15, timing generator 3.32, word-line drivers 2.82, read word-line
-       drivers 0.56, columns 1.94) and 3.97 uW at tt (run w4, schematic with extracted column 0).
-       The schematic columns carry no periphery wire estimates, which stands in signoff/pending
-       (notes on the refresh energy of a sleep refresh and on refresh data through the control
-       logic).
-     - power bench at tt (row retention_power and its parts); access bench at every corner for
-       the replica's tracking (rows write_release and refresh_cycle); logic bench
+       energy of each; they add up to the total. The replica word line is a quarter of a row
+       behind a driver whose output stage is scaled to match (wwl_replica), the read-data flops
+       see no clock in a sleep refresh, one inverter serves all falling-edge REFCLK flops, each
+       column writes back its own latch (P1), the word-line drivers have no separate gate_up leg
+       and the drawn column's switching lines are short (P2). Notes on the refresh energy of a
+       sleep refresh, on crossover in the word-line driver and on the refresh energy of the drawn
+       columns.
+     - power bench at tt with every column drawn (row retention_power and its parts); access
+       bench at every corner for the replica's tracking (rows write_release and refresh_cycle);
+       logic bench
    * - P1
      - tt, checkerboard row refreshed after its neighbour: every QC, multiplexer and DC line
        switches, 4.07 uW.
      - misses 4 uW
      - Each column writes back its own latch.
      - power bench, row 2 after row 1
+   * - P2
+     - tt, every column drawn: the drawn periphery's wires switch in every refresh, 4.68 uW.
+     - misses 4 uW
+     - Word-line driver without the gate_up leg; Q and WB risers on Metal4, shorter
+       sense-amplifier lines.
+     - power bench with every column drawn
 
 Control-logic change
 --------------------
@@ -305,9 +307,9 @@ write. Two faults were found.
      - The energy figures came from sixteen schematic columns, without an all-0 row after an
        all-1 row and without a wire estimate for Q's run up to the write driver.
      - low, but the row is binding
-     - Measured on the sign-off configuration with the drawn column extracted (run w4) and with
-       five data patterns (note on refresh data through the control logic). The schematic columns
-       carry no estimate of any periphery line, Q's included, which stands in signoff/pending.
+     - The power bench simulates every column as drawn, and the schematic column carries the
+       extracted loads of its column-level lines, Q's included (P2, note on the refresh energy of
+       the drawn columns, with two data patterns over four rows).
      - power bench at tt
 
 Read-data register change

@@ -120,12 +120,12 @@ benches' step control); no transient had to be run again.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| Checkerboard and inverse, typical | 512 bits | 512 | tt | met |
-| Checkerboard and inverse, every corner | 512 bits | 512 at every corner | all five | met |
+| Checkerboard and inverse, typical, control logic as RTL | 512 bits | 512 | tt | met |
+| Checkerboard and inverse, every corner, control logic as RTL | 512 bits | 512 at every corner | all five | met |
 | Read access, RWL rise to valid Q, extracted column | at most 8 ns | 5.52 ns | slow | met |
 | Retention, worst of 30 samples | at least 50 us | 11.2 ms (75.1 ms at best) | fast | met |
 | Read margin 40 us after a write, worst of 30 | at least 80 mV | 157.8 mV at slow, 209.0 (fs), 209.6 (sf), 211.2 (tt), 233.0 (fast) | all five | met |
-| Retention plus refresh power | at most 4 uW | 3.42 uW (8.20 pJ a row, 0.13 uW idle) with the checkerboard stored, for a sleep refresh that follows the refresh of the neighbouring row, so that every column latch changes state | tt | met |
+| Retention plus refresh power, every column drawn and extracted | at most 4 uW | 3.79 uW (9.12 pJ a row, 0.14 uW idle) with the checkerboard stored, for a sleep refresh that follows the refresh of the neighbouring row, so that every column latch changes state; 3.72 to 3.86 uW for rows 2 to 5 with the checkerboard and with alternate rows of zeros and ones (runs pw_ext and pw_solid) | tt | met |
 | Model against transistor retention | within 20 % | 3.9 % at fast (model); at tt and 27 C the transistors give no figure (doc/notes on retention at 27 C) | tt, fast | open at tt |
 | Retention, typical at 85 C (stretch) | at least 1 ms | 89.3 ms | tt | met, gates nothing |
 | Logic testbench failures, checks, unknown outputs | 0, at least 1000, 0 | 0, 986084, 0 | Icarus | met |
@@ -152,6 +152,7 @@ The project's own rows:
 | Array read-error probability 40 us after a write (model) | at most 1e-9 | 9.8e-115 at fast | met |
 | Refreshed row's storage nodes on the checkerboard's side, before and after the measured refresh | at least 32 | 32 | met |
 | Column latches that change state in the measured refresh | at least 16 | 16 | met |
+| Host writes and reads of 0x5555 and 0xAAAA through the synthesised logic, kit buffer on every pin | 32 bits | 32 at every corner | met |
 
 Planted faults, each a patch applied to a copy: the predischarge returned with SAE (fails the
 sense-margin row), a substrate tie left without its implant in the drawn column (fails the own latch-up rule check), the
@@ -159,8 +160,11 @@ CLK domain's SLEEP synchroniser cut to one flop (fails the logic testbench) and 
 drawn as a thin-oxide device (fails the model's read-error row).
 
 The function bench writes a checkerboard, during which the REFCLK rise lets one awake refresh
-write back row 0, reads all rows, then writes and reads the inverse. Each access takes two CLK
-cycles and the transient stops on the host's last check, 2.70 us at tt. Crossings away from the
+write back row 0, reads all rows, then writes and reads the inverse. It runs the control logic as
+RTL in Icarus through d_cosim, with its host in the same process. Each access takes two CLK cycles
+and the transient stops on the host's last check, 2.70 us at tt. The host bench runs the macro
+netlist with the synthesised logic on transistors and a kit buffer on every pin: it writes 0x5555
+to row 0 and 0xAAAA to row 1, reads both back and checks Q at the third CLK rise after each read. Crossings away from the
 sign-off corners are in doc/crossings.rst.
 
 The whole of `.ci/run` took 73.5 minutes on 8 cores and 508 CPU-minutes (506 for the macro's
