@@ -36,7 +36,7 @@ spends write-rail swing and area on retention:
        read of a 1 loses its 80 mV margin
    * - MIM storage
      - cap_cmim 2.6 by 2.6 um, 10.5 fF, over the cell's devices
-     - holds SN against word-line and read-word-line coupling; with 434 fA it gives 26.6 ms of
+     - holds SN against word-line and read-word-line coupling; with 434 fA it gives 31.6 ms of
        retention at fast and 85 C
 
 The drawn cell is 5.00 by 3.28 um, 16.4 um2 a bit, set by the MIM and its strap; the kit's 6T SRAM
@@ -124,7 +124,7 @@ Supplies
 --------
 
 VDD is ramped before VWW or with it. Every word line is held below the write device's threshold
-while VDD is low (0.15 to 0.24 V at worst in the power-up bench with either supply first), but with
+while VDD is low (0.14 to 0.23 V at worst in the power-up bench with either supply first), but with
 VWW held up long before VDD a row rises to 0.40 V at the fast corner.
 
 Operation
@@ -144,12 +144,12 @@ of the write data, so a refresh sends no data through the control logic.
 
    Read of a 0 and of a 1 at the slow corner (ss, 1.08 V, 0 C) on the extracted column with the
    array's loads: ``make datasheet-plots`` (access bench). Access, RWL at half swing to Q at half
-   swing, is 5.52 ns.
+   swing, is 5.34 ns.
 
 Characteristics
 ---------------
 
-Every figure is from the sign-off run of commit 261dd6d on a clean clone, where every run finished
+Every figure is from the sign-off run of commit e1b2120 on a clean clone, where every run finished
 and every row was met except the model's agreement at tt and 27 C (see Retention and read errors).
 The power row is measured with all sixteen columns as drawn and extracted, and a row of ones
 refreshed after a row of zeros, the dearest data measured, takes 3.86 uW (note on the refresh
@@ -174,17 +174,17 @@ energy of the drawn columns).
      - macro, column 0 extracted, synthesised logic
      - host
    * - Read access, RWL to valid Q, at most 8 ns
-     - 5.52 ns
+     - 5.34 ns
      - slow
      - extracted column
      - access
    * - Retention, 30 samples, at least 50 us
-     - 11.2 ms
+     - 15.8 ms
      - fast
      - extracted column
      - retention
    * - Read margin 40 us after a write, 30 samples, at least 80 mV
-     - 157.8 mV (slow), 209.0 mV (fs)
+     - 177.0 mV (slow), 223.1 mV (fs)
      - all five
      - extracted column
      - margin
@@ -195,7 +195,7 @@ energy of the drawn columns).
      - macro, every column extracted, synthesised logic
      - power
    * - Model against transistors, within 20 %
-     - 3.9 %; no transistor figure at tt and 27 C
+     - -12.6 % at fast; no transistor figure at tt and 27 C
      - fast, tt
      - model and extracted column
      - model
@@ -205,7 +205,7 @@ energy of the drawn columns).
      - extracted column
      - retention
    * - Array read error 40 us after a write, at most 1e-9
-     - 9.8e-115
+     - 9.2e-115
      - fast
      - model
      - model
@@ -215,17 +215,17 @@ energy of the drawn columns).
      - extracted cell
      - cell
    * - WBL held until WWL below 0.5 V
-     - 1.21 ns at least
+     - 1.24 ns at least
      - all five
      - extracted column
      - access
    * - RWL_EN to SAE, at most 5 ns
-     - 3.72 ns
+     - 3.74 ns
      - slow
      - extracted column
      - access
    * - Refresh cycle, at most 18 ns
-     - 16.64 ns
+     - 16.69 ns
      - slow
      - extracted column
      - access
@@ -240,27 +240,27 @@ energy of the drawn columns).
      - extracted column
      - sense_window
    * - Sense margin of nominal devices, at least 80 mV
-     - 165.2 mV
+     - 176.8 mV
      - slow, fs
      - extracted column
      - sense_window
    * - Static thick-oxide VGS and VGD, at most 3.3 V
-     - 2.53 V
+     - 2.52 V
      - fast, sf
      - extracted column
      - stress
    * - Thin-oxide stress, at most 1.65 V
-     - 1.50 V
+     - 1.48 V
      - fast, sf
      - extracted column
      - stress
    * - Word line above VWW, at most 20 mV
-     - 3.5 mV
+     - 11.0 mV
      - fast, sf
      - extracted column
      - stress
    * - Word lines at power-up, at most 0.3 V
-     - 0.24 V
+     - 0.23 V
      - all five
      - schematic
      - powerup
@@ -275,7 +275,7 @@ energy of the drawn columns).
      - macro, column 0 extracted
      - vref
    * - Bitline at SAE, macro against rig, at most 10 %
-     - 1.9 %
+     - 2.0 %
      - all five
      - macro and rig, extracted columns
      - vref
@@ -285,7 +285,7 @@ energy of the drawn columns).
      - Icarus
      - logic
    * - Logic flow: routing violations, slack at slow and fast
-     - 0, 0.274 ns, 0.101 ns
+     - 0, 0.082 ns, 0.106 ns
      - Liberty slow, fast
      - OpenROAD
      - flow
@@ -293,7 +293,7 @@ energy of the drawn columns).
 Thick-oxide stress
 ------------------
 
-In idle no thick-oxide device holds more than 3.3 V across its gate (2.43 V at fast and 2.53 V at
+In idle no thick-oxide device holds more than 3.3 V across its gate (2.40 V at fast and 2.52 V at
 sf, static, stress bench). The write rail forces one exception: during a write of 0 the write
 device's gate is at VWW and its source at VSS, 3.6 V at fast and sf against the 3.3 V rating
 (SG13G2 Process Specification, section 2.4). The word line is above 3.3 V for 1.3 to 1.4 ns (fast)
@@ -309,25 +309,27 @@ margin. The retention model (doc/model.rst) integrates the storage node's leakag
 capacitance, both simulated at the corner by the model's own bench, and spreads leakage and trip
 level by their mismatch. The read-error probability is that of at least one of the 256 bits
 reading wrong after a refresh interval. At 85 C and the fast corner the model gives 27.6 ms against
-26.6 ms from the transistors; below about 60 C the cell's leakage falls under what a transient
+31.6 ms from the transistors, whose column decides as if its latch had a systematic offset of about
+20 mV towards a 1 (note on the latch balance after the short periphery lines); below about 60 C the cell's leakage falls under what a transient
 resolves, and the curves are the model's alone.
 
 .. figure:: model_temperature.png
 
-   Retention against temperature at each corner, from the model (``make model-plots``). The
-   dashed line is 50 us.
+   Retention against temperature at each corner, from the model (``make model-plots``, run of
+   commit 261dd6d with the earlier word-line driver and column layout). The dashed line is 50 us.
 
 .. figure:: model_refresh.png
 
    Probability that some bit of the array reads wrong against the refresh interval, from the
-   model (``make model-plots``). The dashed line is the 40 us refresh interval.
+   model (``make model-plots``, run of commit 261dd6d). The dashed line is the 40 us refresh
+   interval.
 
 .. figure:: held_one_fast.png
 
    A stored 1 and its bitline at the sense instant against time after the write, fast corner and
    85 C, nominal devices, extracted column: ``make datasheet-plots`` (retention bench probes). The
    read of a 1 fails once RBL at SAE rises past VREF less the sense amplifier's offset; with VREF
-   80 mV low that happens between 24.4 and 29.0 ms.
+   80 mV low that happens between 29.0 and 34.4 ms.
 
 Layout
 ------

@@ -103,7 +103,9 @@ The nets and devices that are matched:
    * - XRDP and XRDN, XRP and XRN
      - neighbouring rows, same size and x position
    * - drain_p and drain_n, out_p and out_n
-     - each latch node between its own drain line and the other node, on neighbouring slots
+     - each latch node between its own drain line and the other node, on neighbouring slots;
+       extracted, the p side is heavier (drain 11.06 against 10.11 fF, latch node 15.68 against
+       15.09 fF, source 6.07 against 5.13 fF), which stands in signoff/pending
    * - Q beside drain_p and ZERO beside drain_n
      - equal run, set by the script (extracted 2.30 and 2.25 fF)
 
@@ -250,7 +252,7 @@ From ``signoff run signoff/gc_column.toml`` (capacitance-only extraction):
    * - Planted fault (tie implant removed)
      - caught by the own check
    * - Read access at slow, extracted column and extracted row cells
-     - 5.19 ns (at most 8 ns)
+     - 5.24 ns (at most 8 ns)
    * - Verdict
      - SIGNOFF PASS
 
@@ -264,5 +266,5 @@ timing generator and word-line drivers stay schematic, are not listed in ``gc_co
 are included by the deck itself.
 
 The same testbench in the macro's models configuration (``signoff sim signoff/hilgem.toml access
---corner slow``), where every gain cell is the extracted gc_cell, gives 5.31 ns of read access and a
-refresh cycle of 16.60 ns, within the 18 ns of the macro's own row.
+--corner slow``), where every gain cell is the extracted gc_cell, gives 5.34 ns of read access and a
+refresh cycle of 16.69 ns, within the 18 ns of the macro's own row (clean-clone sign-off run, see README).

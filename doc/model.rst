@@ -7,6 +7,11 @@ block simulations that its own command bench (model/bench.py, bench ``model`` in
 signoff/hilgem.toml) runs at the same corner, and the bench then runs the retention deck
 (benches/retention.sp) on the same column to compare the model with the transistors.
 
+The comparison with the transistors below comes from the clean-clone sign-off run named in the
+README. The other tables and the plots come from the runs of commit 261dd6d, with the earlier
+word-line driver and column layout. On the present column the temperature sweep stops at tt and
+85 C (doc/notes on the latch balance after the short periphery lines), so they were not made again.
+
 Decay of a stored 1
 -------------------
 
@@ -190,9 +195,9 @@ from ``signoff sim signoff/hilgem.toml retention --corner tt --samples 0``.
      - Error
      - Model run
    * - fast, 1.32 V, 85 C
-     - 27.59 ms
-     - 26.56 ms
-     - +3.9 %
+     - 27.62 ms
+     - 31.58 ms
+     - -12.6 %
      - ``signoff sim signoff/hilgem.toml model --corner fast``
    * - tt, 1.2 V, 85 C
      - 86.6 ms
@@ -206,20 +211,20 @@ from ``signoff sim signoff/hilgem.toml retention --corner tt --samples 0``.
      - ``signoff sim signoff/hilgem.toml model --corner tt``
 
 Every run simulates the extracted gc_cell and gc_column. The retention deck brackets retention by
-reads at growing ages and prints the geometric middle of its last bracket, which is 24.4 to 29.0 ms
-at fast (a ratio of 1.19) and 81.9 to 97.4 ms at tt and 85 C. The SN levels that its probes record,
-joined linearly between probes, cross the model's trip level at 27.6 ms at fast, 0.2 % after the
-model, and at 87.3 ms at tt and 85 C, 0.8 % after the model (probes of the sign-off run's model and
-retention benches, against the model's trip levels of 0.291 V at fast and 0.220 V at tt and 85 C).
-Most of the error printed is therefore the deck's bracket.
+reads at growing ages and prints the geometric middle of its last bracket, which is 29.0 to 34.4 ms
+at fast (a ratio of 1.19). The SN levels that its probes record, joined linearly between probes,
+cross the model's trip level of 0.291 V at 27.7 ms, 0.3 % after the model, but the read at 29.0 ms
+with SN at 0.252 V still decides 1. The drawn column decides as if its latch had a systematic
+offset of about 20 mV towards a 1, which the model's offset, taken from the sense amplifier alone,
+does not carry (doc/notes on the latch balance after the short periphery lines). The tt and 85 C
+row is from the run of commit 261dd6d.
 
 At the typical corner and 27 C the retention deck finds no read failure up to 10 s, because the
 transient does not resolve the cell's 2 fA (doc/notes/femtoampere-transient.md), so the
 specification's agreement at typical and 27 C is still open.
 
-In the macro's sign-off run (see README) the bench took 213 s at fast (99 s of block simulations,
-114 s of retention deck) and 232 s at tt (100 s and 132 s, the deck's holds running to 10 s before
-it stops), each on one core among others.
+In the macro's sign-off run (see README) the bench took 309 CPU-seconds at its two corners, the
+longer run 163 s, each on one core among others.
 
 Log-normal spread
 -----------------

@@ -140,7 +140,7 @@ saves every node. The post script flattens the run's own netlist, extracted colu
 if a device's net was not saved, and prints each device's largest |VGS|, |VGD| and |VDS| at five
 settled instants between cycles (static) and over the run (transient). The thick-oxide devices of
 the column (the cells' write and read devices) and the replica row's gate load are reported apart
-as the write devices.
+as the write devices. The figures are from the clean-clone sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -164,10 +164,10 @@ as the write devices.
    * - thin-oxide devices on thick-oxide nets, any pair, transient (V)
      - 1.65
      - 1.48
-     - 1.27
+     - 1.26
    * - word line above VWW (mV)
      - 20
-     - 12.5
+     - 11.0
      - 0
    * - write device \|VGS\| or \|VGD\|, transient (V)
      - stated below
@@ -175,7 +175,7 @@ as the write devices.
      - 3.60
    * - driver gate, transient (V)
      - stated below
-     - 3.20
+     - 3.21
      - 3.39
 
 The largest static |VGS| and |VGD| are those of the pmos pair (XMP1, XMP2), whose gates are on

@@ -107,52 +107,55 @@ row rise to 0.40 V at the fast corner (doc/stress.rst).
 
 ## Results
 
-The figures come from the sign-off run on a clean clone (`.ci/run`, commit 261dd6d, 8 cores),
-except where a row names another run. Column 0 of the core, the column in every column benchmark
-and every gain cell are the extracted layout. The other fifteen columns are schematic with
-estimated bitline wires but none of their periphery's lines (signoff/pending), and the row and
-timing periphery is schematic with estimated wire loads. Rows marked model come from the retention
-model (doc/model.rst). The drawn column's own configuration ended SIGNOFF PASS and the macro's
-SIGNOFF OPEN: every run finished and every row was met except the model's agreement at tt and
-27 C, which is on signoff/pending. Each column read is a transient of its own from the storage
-nodes held at their levels, with its steps under truncation-error control (doc/notes on the column
-benches' step control); no transient had to be run again.
+The figures come from the sign-off run on a clean clone (`.ci/run`, commit e1b2120, 8 cores),
+except where a row names another run. In the power bench all sixteen columns are the extracted
+layout. Elsewhere column 0 of the core, the column in every column benchmark and every gain cell
+are the extracted layout, the other fifteen columns are schematic with the extracted column's wire
+loads on their column-level lines, and the row and timing periphery is schematic with estimated
+wire loads. Rows marked model come from the retention model (doc/model.rst). The drawn column's own
+configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN: every run finished and every row was
+met except the model's agreement at tt and 27 C, which is on signoff/pending. The unequal loads of
+the drawn column's two latch halves stand there too (doc/notes on the latch balance after the short
+periphery lines). Each
+column read is a transient of its own from the storage nodes held at their levels, with its steps
+under truncation-error control (doc/notes on the column benches' step control); no transient had to
+be run again.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
 | Checkerboard and inverse, typical, control logic as RTL | 512 bits | 512 | tt | met |
 | Checkerboard and inverse, every corner, control logic as RTL | 512 bits | 512 at every corner | all five | met |
-| Read access, RWL rise to valid Q, extracted column | at most 8 ns | 5.52 ns | slow | met |
-| Retention, worst of 30 samples | at least 50 us | 11.2 ms (75.1 ms at best) | fast | met |
-| Read margin 40 us after a write, worst of 30 | at least 80 mV | 157.8 mV at slow, 209.0 (fs), 209.6 (sf), 211.2 (tt), 233.0 (fast) | all five | met |
-| Retention plus refresh power, every column drawn and extracted | at most 4 uW | 3.79 uW (9.12 pJ a row, 0.14 uW idle) with the checkerboard stored, for a sleep refresh that follows the refresh of the neighbouring row, so that every column latch changes state; 3.72 to 3.86 uW for rows 2 to 5 with the checkerboard and with alternate rows of zeros and ones (runs pw_ext and pw_solid) | tt | met |
-| Model against transistor retention | within 20 % | 3.9 % at fast (model); at tt and 27 C the transistors give no figure (doc/notes on retention at 27 C) | tt, fast | open at tt |
+| Read access, RWL rise to valid Q, extracted column | at most 8 ns | 5.34 ns | slow | met |
+| Retention, worst of 30 samples | at least 50 us | 15.8 ms (53.1 ms at best) | fast | met |
+| Read margin 40 us after a write, worst of 30 | at least 80 mV | 177.0 mV at slow, 223.1 (fs), 239.2 (sf), 291.0 (tt), 293.2 (fast) | all five | met |
+| Retention plus refresh power, every column drawn and extracted | at most 4 uW | 3.79 uW (9.12 pJ a row, 0.14 uW idle) with the checkerboard stored, for a sleep refresh that follows the refresh of the neighbouring row, so that every column latch changes state; 3.72 to 3.86 uW for rows 2 to 5 with the checkerboard and with alternate rows of zeros and ones (runs pw_ext and pw_solid, plain ngspice on the same deck) | tt | met |
+| Model against transistor retention | within 20 % | -12.6 % at fast (model 27.6 ms, transistors 31.6 ms); at tt and 27 C the transistors give no figure (doc/notes on retention at 27 C) | tt, fast | open at tt |
 | Retention, typical at 85 C (stretch) | at least 1 ms | 89.3 ms | tt | met, gates nothing |
 | Logic testbench failures, checks, unknown outputs | 0, at least 1000, 0 | 0, 986084, 0 | Icarus | met |
-| OpenROAD flow of the logic, routing violations and worst slack | 0, at least 0 ns | 0, 0.274 ns at slow, 0.101 ns at fast | slow and fast Liberty | met |
+| OpenROAD flow of the logic, routing violations and worst slack (setup, hold, clock pulse width) | 0, at least 0 ns | 0, 0.082 ns at slow, 0.106 ns at fast | slow and fast Liberty | met |
 
 The project's own rows:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Held-1 leakage of the cell | at most 10 pA | 433 fA at fast; at tt, slow and sf below the solver's resolution | met |
-| WBL release after WWL below 0.5 V | above 0 ns | 1.14 to 2.95 ns | met |
-| RWL_EN to SAE through the replica | at most 5 ns | 1.10 to 3.72 ns | met |
-| Refresh cycle, GO to DONE | at most 18 ns | 8.02 to 16.64 ns | met |
+| WBL release after WWL below 0.5 V | above 0 ns | 1.24 to 3.01 ns | met |
+| RWL_EN to SAE through the replica | at most 5 ns | 1.10 to 3.74 ns | met |
+| Refresh cycle, GO to DONE | at most 18 ns | 8.02 to 16.69 ns | met |
 | RWL droop with 16 read currents | at most 100 mV | 12.3 to 27.3 mV | met |
 | Reads 40 mV either side of each trip point | no wrong decision | 0 at slow and fs | met |
-| Read margin of nominal devices, sense-window search | at least 80 mV | 165.2 mV at slow, 224.9 mV at fs | met |
-| Largest static thick-oxide VGS and VGD | at most 3.3 V | 2.43 V (fast), 2.53 V (sf) | met |
-| Largest thin-oxide VGS, VGD or VDS beside thick-oxide devices | at most 1.65 V | 1.50 V (fast), 1.26 V (sf) | met |
-| Word line above VWW | at most 20 mV | 3.5 mV (fast) | met |
-| Word lines at power-up, VWW first and VDD first | at most 0.3 V | 0.15 to 0.24 V | met |
+| Read margin of nominal devices, sense-window search | at least 80 mV | 176.8 mV at slow, 230.7 mV at fs | met |
+| Largest static thick-oxide VGS and VGD | at most 3.3 V | 2.40 V (fast), 2.52 V (sf) | met |
+| Largest thin-oxide VGS, VGD or VDS beside thick-oxide devices | at most 1.65 V | 1.48 V (fast), 1.26 V (sf) | met |
+| Word line above VWW | at most 20 mV | 11.0 mV (fast) | met |
+| Word lines at power-up, VWW first and VDD first | at most 0.3 V | 0.14 to 0.23 V | met |
 | VREF movement, 16 amplifiers firing | at most 15 mV | 5.8 to 13.3 mV | met |
 | Bits read wrong in the VREF bench | 0 | 0 at every corner | met |
-| Bitline at SAE, macro against the column rig | at most 10 % | 1.6 to 1.9 % | met |
-| Array read-error probability 40 us after a write (model) | at most 1e-9 | 9.8e-115 at fast | met |
+| Bitline at SAE, macro against the column rig | at most 10 % | 1.7 to 2.0 % | met |
+| Array read-error probability 40 us after a write (model) | at most 1e-9 | 9.2e-115 at fast | met |
 | Refreshed row's storage nodes on the checkerboard's side, before and after the measured refresh | at least 32 | 32 | met |
 | Column latches that change state in the measured refresh | at least 16 | 16 | met |
-| Host writes and reads of 0x5555 and 0xAAAA through the synthesised logic, kit buffer on every pin | 32 bits | 32 at every corner | met |
+| Host writes and reads of 0x5555 and 0xAAAA through the synthesised logic, kit buffer on every pin | 32 bits | 32 at every corner (DONE high 0.33 to 1.06 ns) | met |
 
 Planted faults, each a patch applied to a copy: the predischarge returned with SAE (fails the
 sense-margin row), a substrate tie left without its implant in the drawn column (fails the own latch-up rule check), the
@@ -164,34 +167,36 @@ write back row 0, reads all rows, then writes and reads the inverse. It runs the
 RTL in Icarus through d_cosim, with its host in the same process. Each access takes two CLK cycles
 and the transient stops on the host's last check, 2.70 us at tt. The host bench runs the macro
 netlist with the synthesised logic on transistors and a kit buffer on every pin: it writes 0x5555
-to row 0 and 0xAAAA to row 1, reads both back and checks Q at the third CLK rise after each read. Crossings away from the
-sign-off corners are in doc/crossings.rst.
+to row 0 and 0xAAAA to row 1, reads both back and checks Q at the third CLK rise after each read.
+Crossings away from the sign-off corners are in doc/crossings.rst.
 
-The whole of `.ci/run` took 73.5 minutes on 8 cores and 508 CPU-minutes (506 for the macro's
-configuration, 1.4 for the column's) against 200 CPU-minutes, so it fits in 120 minutes only on
+The whole of `.ci/run` took 71.0 minutes on 8 cores and 451 CPU-minutes (450 for the macro's
+configuration, 1.1 for the column's) against 200 CPU-minutes, so it fits in 120 minutes only on
 more than two cores (doc/notes on the CI budget). Per bench, from scripts/bench_times.py on that
 run (seconds; each run has one thread, so the sum of its runs is a bench's CPU time, and its wall
 time is the span from its first run's start to its last run's end):
 
 | Bench | Runs | Longest run | CPU | Wall |
 |---|---|---|---|---|
-| margin | 150 | 132 | 13640 | 2363 |
-| function | 5 | 2064 | 10177 | 2064 |
-| retention | 31 | 149 | 3502 | 3550 |
-| vref | 5 | 153 | 751 | 164 |
-| power | 1 | 720 | 720 | 720 |
-| model | 2 | 232 | 445 | 232 |
-| sense_window | 2 | 180 | 336 | 182 |
-| access | 5 | 64 | 281 | 3623 |
-| flow | 1 | 163 | 163 | 163 |
-| stress | 2 | 45 | 82 | 53 |
-| powerup | 5 | 18 | 81 | 36 |
-| logic | 1 | 11 | 11 | 11 |
+| margin | 150 | 135 | 11965 | 2188 |
+| function | 5 | 2135 | 10469 | 2135 |
+| retention | 31 | 134 | 3302 | 3316 |
+| host | 5 | 678 | 3267 | 751 |
+| vref | 5 | 128 | 612 | 366 |
+| power | 1 | 589 | 589 | 589 |
+| model | 2 | 163 | 309 | 163 |
+| sense_window | 2 | 118 | 226 | 118 |
+| access | 5 | 54 | 208 | 3453 |
+| flow | 1 | 136 | 136 | 136 |
+| stress | 2 | 30 | 56 | 40 |
+| powerup | 5 | 10 | 45 | 30 |
+| logic | 1 | 9 | 9 | 9 |
 | cell | 5 | 0 | 2 | 2 |
 
 The runs shared eight cores, so a run that overlapped others took longer than alone. The function
 bench holds its step to 0.1 ns (doc/notes on runs aborted with 'timestep too small'), which made
-it the second costliest bench. The planted faults took a further 220 s.
+it the second costliest bench, and the host bench, which runs the synthesised logic on
+transistors at the same step, the fourth. The planted faults took a further 183 s.
 
 ## Files
 

@@ -25,11 +25,13 @@ thread each, whose cost is set by the number of PSP device evaluations.
 
 ## Where the time goes
 
-The clean-clone run of 261dd6d took 508 CPU-minutes, 73.5 minutes on 8 cores: margin 227 (150
-samples at 91 s), function 170 (five corners at a 0.1 ns step on shared cores, 34 at the longest),
-retention 58 (31 runs at 113 s), the VREF bench 13, power, model, sense window, access, flow,
-stress and power-up 35 together, the planted faults about 4 and the column's configuration 1.4. The locked rows
-fix the sample counts and corners.
+The clean-clone run of e1b2120 took 451 CPU-minutes, 71.0 minutes on 8 cores: margin 199 (150
+samples at 80 s), function 174 (five corners at a 0.1 ns step on shared cores, 36 at the longest),
+retention 55 (31 runs at 106 s), the host bench 54 (five corners of the synthesised logic on
+transistors at a 0.1 ns step, 11 at the longest), the VREF bench 10, power, model, sense window,
+access, flow, stress and power-up 26 together, the planted faults about 3 and the column's
+configuration 1.1. The locked rows fix the sample counts and corners, and the host bench holds the
+read path through the synthesised logic at every corner.
 
 ## Why it does not fit
 

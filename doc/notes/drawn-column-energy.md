@@ -122,3 +122,11 @@ Other data, the deck of run power_a2 run again in plain ngspice for three more R
 | even rows all 0, odd rows all 1 (uW) | 3.74 | 3.86 | 3.72 | 3.81 |
 
 A row of ones after a row of zeros is the dearest, because every write bitline is charged.
+
+A third cut, in the timing generator and the drivers' enable gates (the replica word line at an
+eighth of a row, buf_2 on the RWL_EN, PRE and WEN lines, narrower enable pairs in the row drivers
+and one AND gate in the write-pulse chain), took 0.40 pJ off attempt 1 (9.64 against 10.04 pJ, runs
+power_base and power_c4 on the bench that still added the core's wire estimates). It shortens the
+write pulse by 0.26 ns at slow, lengthens the refresh cycle there to 16.82 ns and raises the replica
+word line at power-up to 0.267 V at sf. Margin, function and retention were not run on it, and it is
+not built.
