@@ -51,13 +51,12 @@ def core_body(all_drawn=False):
         lines += ["", "* row wires across 16 columns"]
         for row in ROWS:
             lines += [f"XWW{row} WWL{row} VSS cparasitic c=8f", f"XWR{row} RWL{row} VSS cparasitic c=8f"]
-    lines += ["", "* control wires across 16 columns" if not all_drawn else "* enable wires along the row drivers"]
-    across = () if all_drawn else ("PRE", "SAE", "WEN", "WB")
-    lines += [f"XW{net} {net} VSS cparasitic c=12f" for net in across + ("WWL_EN", "RWL_EN")]
-    if all_drawn:
-        lines += ["", "* columns, every one drawn"]
-    else:
-        lines += ["", "* column 0 is the drawn one, the others schematic with estimated wires"]
+        lines += ["", "* control rails across 16 columns"]
+        lines += [f"XW{net} {net} VSS cparasitic c=12f" for net in ("PRE", "SAE", "WEN", "WB")]
+    lines += ["", "* enable wires along the row drivers"]
+    lines += [f"XW{net} {net} VSS cparasitic c=12f" for net in ("WWL_EN", "RWL_EN")]
+    lines += ["", "* columns, every one drawn" if all_drawn else
+              "* column 0 is the drawn one, the others schematic with estimated wires"]
     for index in COLUMNS:
         cell = "gc_column" if index == 0 or all_drawn else "gc_column_est"
         lines.append(f"XCOL{index} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PRE SAE WEN WB DC{index} QC{index} VREF VDD VSS {cell}")
