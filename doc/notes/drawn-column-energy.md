@@ -65,10 +65,10 @@ and the latches while they switch.
 
 ## Schematic column
 
-gc_column_est carries each column-level net's extracted wire capacitance as a load to VSS: Q 29 fF,
-D 18 fF, ZERO 13 fF, SAE 9 fF, WB 6 fF, WEN 5 fF and PRE 1 fF. The nets inside sense_amp and
-write_driver cannot be loaded from the column, so a schematic column still lacks 109 fF of wire,
-98 fF of it in the sense amplifier, and draws 0.07 pJ less than the drawn one in a refresh:
+gc_column_est carries each column-level net's extracted wire capacitance as a load to VSS (the
+present values are under Attempts). The nets inside sense_amp and write_driver cannot be loaded
+from the column. On the released layout that left a schematic column 109 fF of wire short, 98 fF of
+it in the sense amplifier, and 0.07 pJ lighter than the drawn one in a refresh:
 
 | Block | Net and wire (fF) |
 |---|---|
